@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed before any design work by working concrete cases through it
+by hand. A second reading of the plan added four cases, each of which we ran as the
+shortest simulation that shows it. The table keeps every case that held against the
+plan, its severity, what we changed and the run that now covers it. Where that run
+is not built yet, the row says so and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 33 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The search kept the trial bit while the state still attenuated too little,
+       so it returned the largest code below the threshold (pi16 0.53 dB low where
+       the nearest code was 0.23 dB off).
+     - serious
+     - Each Pi arm has its own trim copy. In Test arm a takes the trial code and
+       arm b one code less, so the judged state lies half a step low and the
+       search rounds to the nearest code.
+     - ``tests/logic/tb_prephase_cal.sv`` (codes just either side of a half step),
+       the ``trim16`` row, and the model's sweep across a code boundary (model not
+       built yet).
+   * - The Ref sample sat on a floating 25 to 50 fF island, freezing about 0.4 mV
+       of kT/C and 1 to 4 mV of switch charge with nothing to cancel it.
+     - serious
+     - The tap is held on a cap_cmim of at least 1 pF through a complementary
+       switch with dummies. Det stays live, and both reach the preamplifier
+       through input capacitors clamped during Null.
+     - ``comparator_resolution`` through the full sequence with mismatch samples,
+       and ``comparator_noise`` counting every sampled capacitor.
+   * - One Null clock left 9 to 19% of the previous envelope in the null sample,
+       so the first 16 dB decision after the 8 dB search kept its MSB whatever
+       the bit.
+     - serious
+     - Null lasts three clocks and Ref two, det and tap settle with a time
+       constant of 2 ns or less under the comparator's load, and the latch fires
+       15 ns into Test.
+     - ``calibrate`` (mode 0 contains the 8 to 16 dB handover) and
+       ``detector_settling`` with the comparator attached.
+   * - Detector shot noise and the gate-bias resistor were in no budget. A bit
+       half a step from the threshold was misjudged one time in five.
+     - serious
+     - Decision-noise budget of 1.5% of E at the 16 dB comparison, E aimed at
+       21 mV, gate bias held after Wake, and seeded noise sized from ``.noise``
+       injected at det and tap in the long transients.
+     - ``.noise`` of det and tap in the ``detector`` bench, and the ``trim16`` and
+       ``calibrate`` runs with injected noise.
+   * - The detector could not give 12 mV at ss_hot within a 40 fF load on RFOUT.
+     - serious
+     - E aimed at 21 mV at typical and sized at ss_hot and 1.08 V with about 90%
+       coupling, and up to 0.25 pF on RFOUT counted in the output match.
+     - ``detector_envelope`` at every corner, and ``sparam`` with the real
+       detector on RFOUT.
+   * - At the 8 dB search the detector left square law (local exponent 1.11 to
+       1.26), setting the 8 dB bit 0.05 to 0.09 dB low.
+     - serious
+     - A range switch adds a shunt cap_cmim at the detector gate through the 8 dB
+       search, so both searches run at the same level.
+     - ``detector`` bench (law exponent at both search levels) and ``calibrate``.
+   * - The phase budget of 3 degrees a cell allowed 6.8 degrees of RMS phase
+       error when the cells err alike.
+     - serious
+     - Every cell stays within 1.2 degrees across the band at every corner,
+       which holds 3.9 degrees.
+     - ``phase_error`` at every corner, and the per-cell phase that ``sparam``
+       prints.
+   * - Four small bits at 0.05 dB each summed to 0.2 dB, twice the share that the
+       16 dB trim budget assumed.
+     - serious
+     - Each small bit within 0.025 dB at every corner and insensitive to switch
+       resistance to first order. The 16 dB budget is 0.15 dB rounding, 0.15 dB
+       preset code, 0.1 dB small bits and 0.1 dB detector, divider, comparator
+       and noise.
+     - Per-bit values and the summed small-bit error printed by ``sparam`` at
+       every corner, ``trim16`` and ``calibration``.
+   * - Envelope current through the divider also moves rep, so the tap took 0.902
+       of a change of det instead of 0.891.
+     - moderate
+     - ``divider_ratio`` is the share of a change of det at the tap with detector
+       and replica attached, and the tap is chosen to make it 0.891.
+     - ``divider_ratio`` and its ten mismatch samples.
