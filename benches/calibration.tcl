@@ -12,7 +12,8 @@ namespace eval calbench {
     variable coupling_pf 2.0
     variable supply_step_mv 3.0
     variable noise_hold_ns 4.0
-    variable step_ps 2.0
+    variable step_ps 2.5
+    variable reltol 1e-3
     variable controls {att0 att1 att2 att3 att4 att5 t8a0 t8a1 t8a2 t8b0 t8b1 t8b2
         t16a0 t16a1 t16a2 t16b0 t16b1 t16b2 cal_en wake nulling track range latch}
 }
@@ -23,15 +24,19 @@ proc calbench::setup {} {
     variable dir
     variable vdd
     variable seed
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_SEED} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "calbench: $name is not set"
         }
     }
     set dir $::env(SIGNOFF_DIR)
     set vdd $::env(SIGNOFF_VDD)
-    set seed $::env(SIGNOFF_SEED)
-    if {![string is double -strict $vdd] || ![string is integer -strict $seed]} {
+    # The nominal run has no mismatch sample and an empty SIGNOFF_SEED; its noise takes seed 1
+    set seed 1
+    if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+        set seed $::env(SIGNOFF_SEED)
+    }
+    if {![string is double -strict $vdd] || ![string is integer -strict $seed] || $seed < 1} {
         error "calbench: SIGNOFF_VDD or SIGNOFF_SEED is not a number"
     }
 }
@@ -126,7 +131,7 @@ proc calbench::losses {states} {
             lappend lines "alter v$name dc=$level"
         }
         lappend lines "sp lin 1 ${rf_ghz}e9 ${rf_ghz}e9" \
-            "let loss = -db(s_2_1\[0\])" \
+            "let loss = -db(s_2_1)" \
             "echo loss_$index = \$&loss" \
             "destroy all"
         incr index
@@ -165,12 +170,14 @@ proc calbench::bit_values {} {
 # NOISE ESTIMATE
 
 # Rms noise of det and tap from .noise, and the resistance that each node shows, so a
-# seeded current can stand in for it in the transient. The detector is biased with its
-# reference connected, since a held gate has no operating point.
+# seeded current can stand in for it in the transient. With wake low the detector gate
+# reaches its held bias through the leakage of the off switches, as after Wake.
+# Integration starts at 1 MHz: slower noise is common to the Null, Ref and Test samples
+# of one decision and cancels.
 proc calbench::node_noise {} {
     variable controls
     variable vdd
-    set on {cal_en wake nulling track}
+    set on {cal_en nulling track}
     set lines [list "* prephase det and tap noise" ".option sparse" [dut]]
     foreach name $controls {
         set level [expr {$name in $on ? $vdd : 0}]
@@ -186,20 +193,22 @@ proc calbench::node_noise {} {
         "iprobe_det 0 det dc 0 ac 0" \
         "iprobe_tap 0 tap dc 0 ac 0" \
         ".control" \
-        "noise v(det) vrf dec 20 1e3 20e9" \
+        "noise v(det) vrf dec 20 1e6 20e9" \
         "setplot noise2" \
         "echo det_noise = \$&onoise_total" \
         "setplot const" \
-        "noise v(tap) vrf dec 20 1e3 20e9" \
+        "noise v(tap) vrf dec 20 1e6 20e9" \
         "setplot noise4" \
         "echo tap_noise = \$&onoise_total" \
         "alter iprobe_det ac=1" \
         "ac lin 1 1e6 1e6" \
-        "echo det_ohm = \$&vm(det)\[0\]" \
+        "let det_ohm = vm(det)" \
+        "echo det_ohm = \$&det_ohm" \
         "alter iprobe_det ac=0" \
         "alter iprobe_tap ac=1" \
         "ac lin 1 1e6 1e6" \
-        "echo tap_ohm = \$&vm(tap)\[0\]" \
+        "let tap_ohm = vm(tap)" \
+        "echo tap_ohm = \$&tap_ohm" \
         ".endc" ".end"
     set text [run noise [join $lines \n]]
     return [list [value $text det_noise] [value $text tap_noise] [value $text det_ohm] [value $text tap_ohm]]
@@ -218,9 +227,9 @@ proc calbench::noise_pwl {sigma_a stop_ns} {
     set points "0 0"
     set level 0.0
     for {set t $noise_hold_ns} {$t < $stop_ns} {set t [expr {$t + $noise_hold_ns}]} {
-        lappend points "[format %.4g [expr {$t - 0.05}]]n [format %.4e $level]"
+        lappend points "[format %.3f [expr {$t - 0.05}]]n [format %.4e $level]"
         set level [expr {$sigma_a * [gauss]}]
-        lappend points "[format %.4g [expr {$t + 0.05}]]n [format %.4e $level]"
+        lappend points "[format %.3f [expr {$t + 0.05}]]n [format %.4e $level]"
     }
     return "pwl([join $points { }])"
 }
@@ -285,6 +294,7 @@ proc calbench::calibrate {mode trim8_in trim16_in noise} {
     variable rf_ghz
     variable coupling_pf
     variable step_ps
+    variable reltol
     variable controls
 
     lassign [schedule $mode] start end steps
@@ -297,7 +307,10 @@ proc calbench::calibrate {mode trim8_in trim16_in noise} {
     set half [expr {$clock_ns / 2.0}]
     set edge ${edge_ps}p
 
-    set lines [list "* prephase power-up calibration, mode $mode" [dut]]
+    # Trapezoidal steps at reltol 1e-3 take a third of the time points of the default
+    # gear at 1e-4 on this circuit; the same run at half the tolerance is the check.
+    set lines [list "* prephase power-up calibration, mode $mode" [dut] \
+        ".option reltol=$reltol method=trap"]
     lappend lines \
         "vdd supply 0 [supply_pwl $steps $stop]" \
         "rsupply supply vdd 0.5" \

@@ -1,0 +1,48 @@
+.subckt chain rfin rfout att0 att1 att2 att3 att4 att5
++ t8a0 t8a1 t8a2 t8b0 t8b1 t8b2 t16a0 t16a1 t16a2 t16b0 t16b1 t16b2 VDD VSS
+
+* BIT DRIVERS
+xd0 att0 on0 onb0 VDD VSS swdrv
+xd1 att1 on1 onb1 VDD VSS swdrv
+xd2 att2 on2 onb2 VDD VSS swdrv
+xd3 att3 on3 onb3 VDD VSS swdrv
+xd4 att4 on4 onb4 VDD VSS swdrv
+xd5 att5 on5 onb5 VDD VSS swdrv
+
+* TRIM DRIVERS
+* Only y is used; the Pi arms take their trim legs on at full rail.
+xd8a0 t8a0 g8a0 nc8a0 VDD VSS swdrv
+xd8a1 t8a1 g8a1 nc8a1 VDD VSS swdrv
+xd8a2 t8a2 g8a2 nc8a2 VDD VSS swdrv
+xd8b0 t8b0 g8b0 nc8b0 VDD VSS swdrv
+xd8b1 t8b1 g8b1 nc8b1 VDD VSS swdrv
+xd8b2 t8b2 g8b2 nc8b2 VDD VSS swdrv
+xd16a0 t16a0 g16a0 nc16a0 VDD VSS swdrv
+xd16a1 t16a1 g16a1 nc16a1 VDD VSS swdrv
+xd16a2 t16a2 g16a2 nc16a2 VDD VSS swdrv
+xd16b0 t16b0 g16b0 nc16b0 VDD VSS swdrv
+xd16b1 t16b1 g16b1 nc16b1 VDD VSS swdrv
+xd16b2 t16b2 g16b2 nc16b2 VDD VSS swdrv
+
+* RF PATH
+* Cell order as in the architecture, inductors between the cells and at both ports.
+xl1 rfin n1 ind_q10 l=148.8p
+xpi16 n1 n2 on5 onb5 g16a0 g16a1 g16a2 g16b0 g16b1 g16b2 VSS pi16
+xl2 n2 n3 ind_q10 l=251.3p
+xbt1 n3 n4 on1 onb1 VDD VSS bt1
+xl3 n4 n5 ind_q10 l=213.4p
+xbt4 n5 n6 on3 onb3 VDD VSS bt4
+xl4 n6 n7 ind_q10 l=228.9p
+xbt05 n7 n8 on0 onb0 VDD VSS bt05
+xl5 n8 n9 ind_q10 l=304.3p
+xpi8 n9 n10 on4 onb4 g8a0 g8a1 g8a2 g8b0 g8b1 g8b2 VSS pi8
+xl6 n10 n11 ind_q10 l=330.8p
+xbt2 n11 n12 on2 onb2 VDD VSS bt2
+xl7 n12 rfout ind_q10 l=441.9p
+
+* OUTPUT MATCH
+* The detector's 0.22 pF on rfout needs a matching capacitance on the chain
+* side of L7, so that L7 and the two capacitors form a 50 Ohm section.
+xcout n12 VSS cap_cmim w=9.205u l=9.205u m=1
+
+.ends chain
