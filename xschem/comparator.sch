@@ -13,14 +13,14 @@ C {ipin.sym} 40 240 0 0 {name=p6 lab=cal_en}
 C {opin.sym} 40 280 0 0 {name=p7 lab=cmp}
 C {iopin.sym} 40 320 0 0 {name=p8 lab=VDD}
 C {iopin.sym} 40 360 0 0 {name=p9 lab=VSS}
-T {The input clamps release about 11 ns into Null, when the tap and det have settled, so the preamplifier settles their charge and kT/C onto the storage capacitors, which release at the end of Null. The hold opens about 20 ns into Null and closes about 1 ns after the storage clamps, so the null sample carries the same switch charge as the held tap. The gates float at both hold openings, so the hold sees the same load each time.} 240 40 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MP1a l=0.4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {The hold also opens for about 1 ns after null falls, so the null sample carries the same switch charge as the held tap. The clamps open inside that window.} 240 40 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MP1a l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l10 lab=track_b}
 C {lab_pin.sym} 220 170 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 180 200 0 0 {name=l12 lab=track}
 C {lab_pin.sym} 220 200 0 0 {name=l13 lab=VDD}
-T {NAND of track and the null window, gates the pMOS hold switch. The long pull-ups set the opening edge whichever input switches.} 240 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MP1b l=0.4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NAND of track and the null window, gates the pMOS hold switch} 240 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MP1b l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 230 0 0 {name=l14 lab=track_b}
 C {lab_pin.sym} 620 170 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 580 200 0 0 {name=l16 lab=window_b}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 1820 530 0 0 {name=l58 lab=null_d1}
 C {lab_pin.sym} 1820 470 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 1780 500 0 0 {name=l60 lab=null_buf}
 C {lab_pin.sym} 1820 500 0 0 {name=l61 lab=VDD}
-T {long inverters release the storage clamps about 1 ns after null falls} 1840 440 0 0 0.2 0.2 {}
+T {long inverters hold the clamp release behind the hold opening} 1840 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 500 0 0 {name=MN12 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 470 0 0 {name=l62 lab=null_d1}
 C {lab_pin.sym} 2220 530 0 0 {name=l63 lab=VSS}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 220 830 0 0 {name=l74 lab=clamp_b}
 C {lab_pin.sym} 220 770 0 0 {name=l75 lab=VDD}
 C {lab_pin.sym} 180 800 0 0 {name=l76 lab=null_d2}
 C {lab_pin.sym} 220 800 0 0 {name=l77 lab=VDD}
-T {long and weak for a slow clamp edge, less charge reaches the latch inputs} 240 740 0 0 0.2 0.2 {}
+T {long and weak for a slow clamp edge, less charge reaches the inputs} 240 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MN14 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 770 0 0 {name=l78 lab=clamp_b}
 C {lab_pin.sym} 620 830 0 0 {name=l79 lab=VSS}
@@ -182,25 +182,25 @@ C {lab_pin.sym} 1420 1130 0 0 {name=l119 lab=VSS}
 C {lab_pin.sym} 1380 1100 0 0 {name=l120 lab=window_d3}
 C {lab_pin.sym} 1420 1100 0 0 {name=l121 lab=VSS}
 T {window delay} 1440 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1100 0 0 {name=MP20a l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1100 0 0 {name=MP20a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1130 0 0 {name=l122 lab=window_b}
 C {lab_pin.sym} 1820 1070 0 0 {name=l123 lab=VDD}
-C {lab_pin.sym} 1780 1100 0 0 {name=l124 lab=late}
+C {lab_pin.sym} 1780 1100 0 0 {name=l124 lab=null_b}
 C {lab_pin.sym} 1820 1100 0 0 {name=l125 lab=VDD}
-T {NAND, low from the input clamp release to the end of the window} 1840 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1100 0 0 {name=MP20b l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NAND, low from the fall of null to the end of the window} 1840 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1100 0 0 {name=MP20b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 1130 0 0 {name=l126 lab=window_b}
 C {lab_pin.sym} 2220 1070 0 0 {name=l127 lab=VDD}
 C {lab_pin.sym} 2180 1100 0 0 {name=l128 lab=window_end}
 C {lab_pin.sym} 2220 1100 0 0 {name=l129 lab=VDD}
 T {NAND, window input} 2240 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1100 0 0 {name=MN20a l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1100 0 0 {name=MN20a l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 1070 0 0 {name=l130 lab=window_b}
 C {lab_pin.sym} 2620 1130 0 0 {name=l131 lab=stack_w}
-C {lab_pin.sym} 2580 1100 0 0 {name=l132 lab=late}
+C {lab_pin.sym} 2580 1100 0 0 {name=l132 lab=null_b}
 C {lab_pin.sym} 2620 1100 0 0 {name=l133 lab=VSS}
-T {NAND series pair, wide for a sharp window edge} 2640 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1100 0 0 {name=MN20b l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND series pair} 2640 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1100 0 0 {name=MN20b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 1070 0 0 {name=l134 lab=stack_w}
 C {lab_pin.sym} 3020 1130 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 2980 1100 0 0 {name=l136 lab=window_end}
@@ -284,7 +284,7 @@ C {lab_pin.sym} 2220 1670 0 0 {name=l185 lab=hold}
 C {lab_pin.sym} 2180 1700 0 0 {name=l186 lab=track_b}
 C {lab_pin.sym} 2220 1700 0 0 {name=l187 lab=VDD}
 T {pMOS half carries the upper tap range} 2240 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1700 0 0 {name=MNdummy l=0.13u w=7.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1700 0 0 {name=MNdummy l=0.13u w=6.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 1670 0 0 {name=l188 lab=hold}
 C {lab_pin.sym} 2620 1730 0 0 {name=l189 lab=hold}
 C {lab_pin.sym} 2580 1700 0 0 {name=l190 lab=track_late}
@@ -319,25 +319,25 @@ T {input capacitor, limited by the det load budget} 1840 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2000 0 0 {name=MNclampt l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 1970 0 0 {name=l206 lab=gate_tap}
 C {lab_pin.sym} 2220 2030 0 0 {name=l207 lab=vcm}
-C {lab_pin.sym} 2180 2000 0 0 {name=l208 lab=inclamp}
+C {lab_pin.sym} 2180 2000 0 0 {name=l208 lab=clamp}
 C {lab_pin.sym} 2220 2000 0 0 {name=l209 lab=VSS}
-T {small for a small release kick, which the preamplifier must settle before the storage clamps open} 2240 1940 0 0 0.2 0.2 {}
+T {settles the gate within Null, small for low charge} 2240 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 2000 0 0 {name=MPclampt l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 2030 0 0 {name=l210 lab=gate_tap}
 C {lab_pin.sym} 2620 1970 0 0 {name=l211 lab=vcm}
-C {lab_pin.sym} 2580 2000 0 0 {name=l212 lab=inclamp_slow_b}
+C {lab_pin.sym} 2580 2000 0 0 {name=l212 lab=clamp_b}
 C {lab_pin.sym} 2620 2000 0 0 {name=l213 lab=VDD}
 T {pMOS half of the clamp} 2640 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 2000 0 0 {name=MNclampd l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 1970 0 0 {name=l214 lab=gate_det}
 C {lab_pin.sym} 3020 2030 0 0 {name=l215 lab=vcm}
-C {lab_pin.sym} 2980 2000 0 0 {name=l216 lab=inclamp}
+C {lab_pin.sym} 2980 2000 0 0 {name=l216 lab=clamp}
 C {lab_pin.sym} 3020 2000 0 0 {name=l217 lab=VSS}
 T {matches the tap-side clamp} 3040 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 2300 0 0 {name=MPclampd l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 2330 0 0 {name=l218 lab=gate_det}
 C {lab_pin.sym} 220 2270 0 0 {name=l219 lab=vcm}
-C {lab_pin.sym} 180 2300 0 0 {name=l220 lab=inclamp_slow_b}
+C {lab_pin.sym} 180 2300 0 0 {name=l220 lab=clamp_b}
 C {lab_pin.sym} 220 2300 0 0 {name=l221 lab=VDD}
 T {matches the tap-side clamp} 240 2240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 2300 0 0 {name=Cwgt model=cparasitic C=3f spiceprefix=X}
@@ -441,7 +441,7 @@ C {lab_pin.sym} 2620 2870 0 0 {name=l276 lab=sense_tap}
 C {lab_pin.sym} 2620 2930 0 0 {name=l277 lab=vcm}
 C {lab_pin.sym} 2580 2900 0 0 {name=l278 lab=clamp}
 C {lab_pin.sym} 2620 2900 0 0 {name=l279 lab=VSS}
-T {releases at the end of Null, after the input clamps} 2640 2840 0 0 0.2 0.2 {}
+T {same clamp as the inputs} 2640 2840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 2900 0 0 {name=MPclampst l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 2930 0 0 {name=l280 lab=sense_tap}
 C {lab_pin.sym} 3020 2870 0 0 {name=l281 lab=vcm}
@@ -618,133 +618,3 @@ C {lab_pin.sym} 1820 4130 0 0 {name=l393 lab=VSS}
 C {lab_pin.sym} 1780 4100 0 0 {name=l394 lab=state_b}
 C {lab_pin.sym} 1820 4100 0 0 {name=l395 lab=VSS}
 T {half the pMOS width for even edges} 1840 4040 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 4400 0 0 {name=Rdelay w=0.5u l=190u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 4370 0 0 {name=l401 lab=null_buf}
-C {lab_pin.sym} 200 4430 0 0 {name=l402 lab=null_rc}
-T {about 95 kOhm, with Cdelay times the input clamp pulse} 240 4340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 4400 0 0 {name=Cdelay model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 4370 0 0 {name=l403 lab=null_rc}
-C {lab_pin.sym} 600 4430 0 0 {name=l404 lab=VSS}
-T {0.15 pF, the RC crosses mid-supply about 11 ns after null rises} 640 4340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 4400 0 0 {name=MP23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 4430 0 0 {name=l405 lab=late_b}
-C {lab_pin.sym} 1020 4370 0 0 {name=l406 lab=VDD}
-C {lab_pin.sym} 980 4400 0 0 {name=l407 lab=null_rc}
-C {lab_pin.sym} 1020 4400 0 0 {name=l408 lab=VDD}
-T {reads the RC ramp} 1040 4340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4400 0 0 {name=MN23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 4370 0 0 {name=l409 lab=late_b}
-C {lab_pin.sym} 1420 4430 0 0 {name=l410 lab=VSS}
-C {lab_pin.sym} 1380 4400 0 0 {name=l411 lab=null_rc}
-C {lab_pin.sym} 1420 4400 0 0 {name=l412 lab=VSS}
-T {half the pMOS width for even edges} 1440 4340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 4400 0 0 {name=MP24a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 4430 0 0 {name=l413 lab=inclamp_b}
-C {lab_pin.sym} 1820 4370 0 0 {name=l414 lab=VDD}
-C {lab_pin.sym} 1780 4400 0 0 {name=l415 lab=null_buf}
-C {lab_pin.sym} 1820 4400 0 0 {name=l416 lab=VDD}
-T {NAND, low from the rise of null until the RC crosses} 1840 4340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 4400 0 0 {name=MP24b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 4430 0 0 {name=l417 lab=inclamp_b}
-C {lab_pin.sym} 2220 4370 0 0 {name=l418 lab=VDD}
-C {lab_pin.sym} 2180 4400 0 0 {name=l419 lab=late_b}
-C {lab_pin.sym} 2220 4400 0 0 {name=l420 lab=VDD}
-T {NAND, delayed input} 2240 4340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 4400 0 0 {name=MN24a l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 4370 0 0 {name=l421 lab=inclamp_b}
-C {lab_pin.sym} 2620 4430 0 0 {name=l422 lab=stack_c}
-C {lab_pin.sym} 2580 4400 0 0 {name=l423 lab=null_buf}
-C {lab_pin.sym} 2620 4400 0 0 {name=l424 lab=VSS}
-T {NAND series pair} 2640 4340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 4400 0 0 {name=MN24b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 4370 0 0 {name=l425 lab=stack_c}
-C {lab_pin.sym} 3020 4430 0 0 {name=l426 lab=VSS}
-C {lab_pin.sym} 2980 4400 0 0 {name=l427 lab=late_b}
-C {lab_pin.sym} 3020 4400 0 0 {name=l428 lab=VSS}
-T {NAND series pair} 3040 4340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 4700 0 0 {name=MP25 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 4730 0 0 {name=l429 lab=inclamp}
-C {lab_pin.sym} 220 4670 0 0 {name=l430 lab=VDD}
-C {lab_pin.sym} 180 4700 0 0 {name=l431 lab=inclamp_b}
-C {lab_pin.sym} 220 4700 0 0 {name=l432 lab=VDD}
-T {slow edge for the nMOS input clamps} 240 4640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 4700 0 0 {name=MN25 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 4670 0 0 {name=l433 lab=inclamp}
-C {lab_pin.sym} 620 4730 0 0 {name=l434 lab=VSS}
-C {lab_pin.sym} 580 4700 0 0 {name=l435 lab=inclamp_b}
-C {lab_pin.sym} 620 4700 0 0 {name=l436 lab=VSS}
-T {slow edge} 640 4640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 4700 0 0 {name=MP26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 4730 0 0 {name=l501 lab=late_d1}
-C {lab_pin.sym} 1020 4670 0 0 {name=l502 lab=VDD}
-C {lab_pin.sym} 980 4700 0 0 {name=l503 lab=window_rc}
-C {lab_pin.sym} 1020 4700 0 0 {name=l504 lab=VDD}
-T {reads the second RC ramp, the buffer chain squares its edge} 1040 4640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4700 0 0 {name=MN26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 4670 0 0 {name=l505 lab=late_d1}
-C {lab_pin.sym} 1420 4730 0 0 {name=l506 lab=VSS}
-C {lab_pin.sym} 1380 4700 0 0 {name=l507 lab=window_rc}
-C {lab_pin.sym} 1420 4700 0 0 {name=l508 lab=VSS}
-T {minimum logic inverter} 1440 4640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 4700 0 0 {name=MP27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 4730 0 0 {name=l509 lab=late_d2}
-C {lab_pin.sym} 1820 4670 0 0 {name=l510 lab=VDD}
-C {lab_pin.sym} 1780 4700 0 0 {name=l511 lab=late_d1}
-C {lab_pin.sym} 1820 4700 0 0 {name=l512 lab=VDD}
-T {minimum logic inverter} 1840 4640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 4700 0 0 {name=MN27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 4670 0 0 {name=l513 lab=late_d2}
-C {lab_pin.sym} 2220 4730 0 0 {name=l514 lab=VSS}
-C {lab_pin.sym} 2180 4700 0 0 {name=l515 lab=late_d1}
-C {lab_pin.sym} 2220 4700 0 0 {name=l516 lab=VSS}
-T {minimum logic inverter} 2240 4640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 4700 0 0 {name=MP28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 4730 0 0 {name=l517 lab=late}
-C {lab_pin.sym} 2620 4670 0 0 {name=l518 lab=VDD}
-C {lab_pin.sym} 2580 4700 0 0 {name=l519 lab=late_d2}
-C {lab_pin.sym} 2620 4700 0 0 {name=l520 lab=VDD}
-T {minimum logic inverter} 2640 4640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 4700 0 0 {name=MN28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 4670 0 0 {name=l521 lab=late}
-C {lab_pin.sym} 3020 4730 0 0 {name=l522 lab=VSS}
-C {lab_pin.sym} 2980 4700 0 0 {name=l523 lab=late_d2}
-C {lab_pin.sym} 3020 4700 0 0 {name=l524 lab=VSS}
-T {minimum logic inverter} 3040 4640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 5000 0 0 {name=Rwindow w=0.5u l=190u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 4970 0 0 {name=l601 lab=null_buf}
-C {lab_pin.sym} 200 5030 0 0 {name=l602 lab=window_ramp}
-T {about 95 kOhm, with Cwindow times the hold opening} 240 4940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 5000 0 0 {name=Cwindow model=cap_cmim w=14.5u l=14.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 4970 0 0 {name=l603 lab=window_ramp}
-C {lab_pin.sym} 600 5030 0 0 {name=l604 lab=VSS}
-T {0.32 pF, crosses mid-supply about 20 ns after null rises} 640 4940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 5000 0 0 {name=MNreset l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 4970 0 0 {name=l605 lab=window_ramp}
-C {lab_pin.sym} 1020 5030 0 0 {name=l606 lab=VSS}
-C {lab_pin.sym} 980 5000 0 0 {name=l607 lab=window_d1}
-C {lab_pin.sym} 1020 5000 0 0 {name=l608 lab=VSS}
-T {empties Cwindow once the storage clamps are open, so every Null starts from zero} 1040 4940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 5000 0 0 {name=MP29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 5030 0 0 {name=l609 lab=window_rc}
-C {lab_pin.sym} 1420 4970 0 0 {name=l610 lab=VDD}
-C {lab_pin.sym} 1380 5000 0 0 {name=l611 lab=window_ramp}
-C {lab_pin.sym} 1420 5000 0 0 {name=l612 lab=VDD}
-T {reads the RC ramp} 1440 4940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 5000 0 0 {name=MN29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 4970 0 0 {name=l613 lab=window_rc}
-C {lab_pin.sym} 1820 5030 0 0 {name=l614 lab=VSS}
-C {lab_pin.sym} 1780 5000 0 0 {name=l615 lab=window_ramp}
-C {lab_pin.sym} 1820 5000 0 0 {name=l616 lab=VSS}
-T {half the pMOS width for even edges} 1840 4940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 5600 0 0 {name=MP31 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 5630 0 0 {name=l801 lab=inclamp_slow_b}
-C {lab_pin.sym} 220 5570 0 0 {name=l802 lab=VDD}
-C {lab_pin.sym} 180 5600 0 0 {name=l803 lab=inclamp}
-C {lab_pin.sym} 220 5600 0 0 {name=l804 lab=VDD}
-T {slow edge for the pMOS input clamps too} 240 5540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 5600 0 0 {name=MN31 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 5570 0 0 {name=l805 lab=inclamp_slow_b}
-C {lab_pin.sym} 620 5630 0 0 {name=l806 lab=VSS}
-C {lab_pin.sym} 580 5600 0 0 {name=l807 lab=inclamp}
-C {lab_pin.sym} 620 5600 0 0 {name=l808 lab=VSS}
-T {slow edge} 640 5540 0 0 0.2 0.2 {}
