@@ -17,133 +17,165 @@ C {ipin.sym} -600 -130 0 0 {name=p10 lab=tb2}
 C {iopin.sym} -600 -100 0 0 {name=p11 lab=VSS}
 T {SERIES SWITCH ACROSS RS} -360 -520 0 0 0.35 0.35 {}
 C {sg13g2_pr/rppd.sym} -300 -420 0 0 {name=R1 w=2.98u l=0.506u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {67.5 Ohm: Rs of the 8 dB Pi} -340 -375 0 0 0.2 0.2 {}
 C {lab_pin.sym} -300 -450 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} -300 -390 0 0 {name=l2 sig_type=std_logic lab=out}
 C {sg13g2_pr/rppd.sym} -100 -420 0 0 {name=R2 w=0.5u l=23.081u model=rppd body=VSS spiceprefix=X b=0 m=5}
+T {11.9 kOhm per 25 um unit: 1% within 2.6 ns} -140 -358 0 0 0.2 0.2 {}
 C {lab_pin.sym} -100 -450 0 0 {name=l3 sig_type=std_logic lab=onb}
 C {lab_pin.sym} -100 -390 0 0 {name=l4 sig_type=std_logic lab=g_1}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -260 0 0 {name=M1 l=0.13u w=22.428u ng=6 m=5 model=sg13_lv_nmos spiceprefix=X}
+T {5 x 22.4 um, 5.6 Ohm on, 22 fF off: reference loss 0.5 dB} -340 -215 0 0 0.2 0.2 {}
 C {lab_pin.sym} -280 -290 2 0 {name=l5 sig_type=std_logic lab=in}
 C {lab_pin.sym} -320 -260 0 0 {name=l6 sig_type=std_logic lab=g_1}
 C {lab_pin.sym} -280 -230 2 0 {name=l7 sig_type=std_logic lab=out}
 C {lab_pin.sym} -280 -260 2 0 {name=l8 sig_type=std_logic lab=VSS}
 T {ARM A} 60 -520 0 0 0.35 0.35 {}
 C {sg13g2_pr/rppd.sym} 120 -420 0 0 {name=R3 w=0.5u l=23.081u model=rppd body=VSS spiceprefix=X b=0 m=2}
+T {11.9 kOhm per 25 um unit: 1% within 2.6 ns} 80 -375 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -450 0 0 {name=l9 sig_type=std_logic lab=on}
 C {lab_pin.sym} 120 -390 0 0 {name=l10 sig_type=std_logic lab=g_2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 -420 0 0 {name=M2 l=0.13u w=18.748u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {2 x 18.7 um, 16.6 Ohm on, 7.8 fF off: in series with Rp} 280 -358 0 0 0.2 0.2 {}
 C {lab_pin.sym} 340 -450 2 0 {name=l11 sig_type=std_logic lab=in}
 C {lab_pin.sym} 300 -420 0 0 {name=l12 sig_type=std_logic lab=g_2}
 C {lab_pin.sym} 340 -390 2 0 {name=l13 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 340 -420 2 0 {name=l14 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 120 -260 0 0 {name=R4 w=0.781u l=0.506u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {256 Ohm: Rp, 138 Ohm arm with leg 2 and M2} 80 -215 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -290 0 0 {name=l15 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 120 -230 0 0 {name=l16 sig_type=std_logic lab=ta}
 C {sg13g2_pr/cap_cmim.sym} 320 -260 0 0 {name=C1 model=cap_cmim w=25.97u l=25.97u m=2 spiceprefix=X}
+T {2 x 1.02 pF, 3.9 Ohm at 20 GHz: phase correction} 280 -198 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -290 0 0 {name=l17 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 320 -230 0 0 {name=l18 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 120 -100 0 0 {name=R11 w=0.5u l=38.651u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {19.8 kOhm: holds the tail at VSS when off} 80 -55 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -130 0 0 {name=l19 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 120 -70 0 0 {name=l20 sig_type=std_logic lab=VSS}
 T {ARM A TRIM LEGS} 480 -520 0 0 0.35 0.35 {}
 C {sg13g2_pr/rppd.sym} 540 -420 0 0 {name=R5 w=0.5u l=1.36u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {831 Ohm: 917 Ohm leg with M3, trim LSB} 500 -375 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 -450 0 0 {name=l21 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 540 -390 0 0 {name=l22 sig_type=std_logic lab=la0}
 C {sg13g2_pr/rppd.sym} 740 -420 0 0 {name=R6 w=0.5u l=23.081u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {11.9 kOhm: gate rides the RF when off} 700 -358 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 -450 0 0 {name=l23 sig_type=std_logic lab=ta0}
 C {lab_pin.sym} 740 -390 0 0 {name=l24 sig_type=std_logic lab=g_3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 -260 0 0 {name=M3 l=0.13u w=7.392u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {7.4 um, 86 Ohm on: 9% of the leg} 500 -215 0 0 0.2 0.2 {}
 C {lab_pin.sym} 560 -290 2 0 {name=l25 sig_type=std_logic lab=la0}
 C {lab_pin.sym} 520 -260 0 0 {name=l26 sig_type=std_logic lab=g_3}
 C {lab_pin.sym} 560 -230 2 0 {name=l27 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 560 -260 2 0 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 740 -260 0 0 {name=R7 w=1u l=1.352u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {418 Ohm, twice as wide: 460 Ohm leg} 700 -198 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 -290 0 0 {name=l29 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 740 -230 0 0 {name=l30 sig_type=std_logic lab=la1}
 C {sg13g2_pr/rppd.sym} 540 -100 0 0 {name=R8 w=0.5u l=23.081u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {11.9 kOhm: gate rides the RF when off} 500 -55 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 -130 0 0 {name=l31 sig_type=std_logic lab=ta1}
 C {lab_pin.sym} 540 -70 0 0 {name=l32 sig_type=std_logic lab=g_4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 -100 0 0 {name=M4 l=0.13u w=14.785u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {14.8 um, 43 Ohm on: doubled with the leg} 700 -38 0 0 0.2 0.2 {}
 C {lab_pin.sym} 760 -130 2 0 {name=l33 sig_type=std_logic lab=la1}
 C {lab_pin.sym} 720 -100 0 0 {name=l34 sig_type=std_logic lab=g_4}
 C {lab_pin.sym} 760 -70 2 0 {name=l35 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 760 -100 2 0 {name=l36 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 540 60 0 0 {name=R9 w=2u l=1.348u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {209 Ohm, four times as wide: 231 Ohm leg} 500 105 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 30 0 0 {name=l37 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 540 90 0 0 {name=l38 sig_type=std_logic lab=la2}
 C {sg13g2_pr/rppd.sym} 740 60 0 0 {name=R10 w=0.5u l=23.081u model=rppd body=VSS spiceprefix=X b=0 m=2}
+T {11.9 kOhm per 25 um unit: 1% within 2.6 ns} 700 122 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 30 0 0 {name=l39 sig_type=std_logic lab=ta2}
 C {lab_pin.sym} 740 90 0 0 {name=l40 sig_type=std_logic lab=g_5}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 220 0 0 {name=M5 l=0.13u w=14.785u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {2 x 14.8 um, 21 Ohm on: doubled with the leg} 500 265 0 0 0.2 0.2 {}
 C {lab_pin.sym} 560 190 2 0 {name=l41 sig_type=std_logic lab=la2}
 C {lab_pin.sym} 520 220 0 0 {name=l42 sig_type=std_logic lab=g_5}
 C {lab_pin.sym} 560 250 2 0 {name=l43 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 560 220 2 0 {name=l44 sig_type=std_logic lab=VSS}
 T {ARM B} 900 -520 0 0 0.35 0.35 {}
 C {sg13g2_pr/rppd.sym} 960 -420 0 0 {name=R12 w=0.5u l=23.081u model=rppd body=VSS spiceprefix=X b=0 m=2}
+T {11.9 kOhm per 25 um unit: 1% within 2.6 ns} 920 -375 0 0 0.2 0.2 {}
 C {lab_pin.sym} 960 -450 0 0 {name=l45 sig_type=std_logic lab=on}
 C {lab_pin.sym} 960 -390 0 0 {name=l46 sig_type=std_logic lab=g_6}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -420 0 0 {name=M6 l=0.13u w=18.748u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {2 x 18.7 um, 16.6 Ohm on, 7.8 fF off: in series with Rp} 1120 -358 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 -450 2 0 {name=l47 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1140 -420 0 0 {name=l48 sig_type=std_logic lab=g_6}
 C {lab_pin.sym} 1180 -390 2 0 {name=l49 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1180 -420 2 0 {name=l50 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 960 -260 0 0 {name=R13 w=0.781u l=0.506u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {256 Ohm: Rp, 138 Ohm arm with leg 2 and M2} 920 -215 0 0 0.2 0.2 {}
 C {lab_pin.sym} 960 -290 0 0 {name=l51 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 960 -230 0 0 {name=l52 sig_type=std_logic lab=tb}
 C {sg13g2_pr/cap_cmim.sym} 1160 -260 0 0 {name=C2 model=cap_cmim w=25.97u l=25.97u m=2 spiceprefix=X}
+T {2 x 1.02 pF, 3.9 Ohm at 20 GHz: phase correction} 1120 -198 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1160 -290 0 0 {name=l53 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 1160 -230 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 960 -100 0 0 {name=R20 w=0.5u l=38.651u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {19.8 kOhm: holds the tail at VSS when off} 920 -55 0 0 0.2 0.2 {}
 C {lab_pin.sym} 960 -130 0 0 {name=l55 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 960 -70 0 0 {name=l56 sig_type=std_logic lab=VSS}
 T {ARM B TRIM LEGS} 1320 -520 0 0 0.35 0.35 {}
 C {sg13g2_pr/rppd.sym} 1380 -420 0 0 {name=R14 w=0.5u l=1.36u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {831 Ohm: 917 Ohm leg with M3, trim LSB} 1340 -375 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1380 -450 0 0 {name=l57 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1380 -390 0 0 {name=l58 sig_type=std_logic lab=lb0}
 C {sg13g2_pr/rppd.sym} 1580 -420 0 0 {name=R15 w=0.5u l=23.081u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {11.9 kOhm: gate rides the RF when off} 1540 -358 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 -450 0 0 {name=l59 sig_type=std_logic lab=tb0}
 C {lab_pin.sym} 1580 -390 0 0 {name=l60 sig_type=std_logic lab=g_7}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -260 0 0 {name=M7 l=0.13u w=7.392u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {7.4 um, 86 Ohm on: 9% of the leg} 1340 -215 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 -290 2 0 {name=l61 sig_type=std_logic lab=lb0}
 C {lab_pin.sym} 1360 -260 0 0 {name=l62 sig_type=std_logic lab=g_7}
 C {lab_pin.sym} 1400 -230 2 0 {name=l63 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 1400 -260 2 0 {name=l64 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1580 -260 0 0 {name=R16 w=1u l=1.352u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {418 Ohm, twice as wide: 460 Ohm leg} 1540 -198 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 -290 0 0 {name=l65 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1580 -230 0 0 {name=l66 sig_type=std_logic lab=lb1}
 C {sg13g2_pr/rppd.sym} 1380 -100 0 0 {name=R17 w=0.5u l=23.081u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {11.9 kOhm: gate rides the RF when off} 1340 -55 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1380 -130 0 0 {name=l67 sig_type=std_logic lab=tb1}
 C {lab_pin.sym} 1380 -70 0 0 {name=l68 sig_type=std_logic lab=g_8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 -100 0 0 {name=M8 l=0.13u w=14.785u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {14.8 um, 43 Ohm on: doubled with the leg} 1540 -38 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 -130 2 0 {name=l69 sig_type=std_logic lab=lb1}
 C {lab_pin.sym} 1560 -100 0 0 {name=l70 sig_type=std_logic lab=g_8}
 C {lab_pin.sym} 1600 -70 2 0 {name=l71 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 1600 -100 2 0 {name=l72 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1380 60 0 0 {name=R18 w=2u l=1.348u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {209 Ohm, four times as wide: 231 Ohm leg} 1340 105 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1380 30 0 0 {name=l73 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1380 90 0 0 {name=l74 sig_type=std_logic lab=lb2}
 C {sg13g2_pr/rppd.sym} 1580 60 0 0 {name=R19 w=0.5u l=23.081u model=rppd body=VSS spiceprefix=X b=0 m=2}
+T {11.9 kOhm per 25 um unit: 1% within 2.6 ns} 1540 122 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 30 0 0 {name=l75 sig_type=std_logic lab=tb2}
 C {lab_pin.sym} 1580 90 0 0 {name=l76 sig_type=std_logic lab=g_9}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1380 220 0 0 {name=M9 l=0.13u w=14.785u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {2 x 14.8 um, 21 Ohm on: doubled with the leg} 1340 265 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 190 2 0 {name=l77 sig_type=std_logic lab=lb2}
 C {lab_pin.sym} 1360 220 0 0 {name=l78 sig_type=std_logic lab=g_9}
 C {lab_pin.sym} 1400 250 2 0 {name=l79 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 1400 220 2 0 {name=l80 sig_type=std_logic lab=VSS}
 T {DC RETURN} 1740 -520 0 0 0.35 0.35 {}
 C {sg13g2_pr/rppd.sym} 1800 -420 0 0 {name=R21 w=0.5u l=38.651u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {19.8 kOhm: DC path to VSS, 400 x Z0} 1760 -375 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1800 -450 0 0 {name=l81 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1800 -390 0 0 {name=l82 sig_type=std_logic lab=VSS}
 T {ESTIMATED WIRE LOADS} 2160 -520 0 0 0.35 0.35 {}
 C {sg13g2_pr/cap_cpara.sym} 2220 -420 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+T {5 fF: port wiring estimate} 2180 -375 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2220 -450 0 0 {name=l83 sig_type=std_logic lab=in}
 C {lab_pin.sym} 2220 -390 0 0 {name=l84 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2420 -420 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+T {5 fF: port wiring estimate} 2380 -358 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2420 -450 0 0 {name=l85 sig_type=std_logic lab=out}
 C {lab_pin.sym} 2420 -390 0 0 {name=l86 sig_type=std_logic lab=VSS}
-T {Shunt arms: switch on the RF side, then Rp with the trim legs in parallel, then the tail capacitor to VSS.} -600 -700 0 0 0.3 0.3 {}
-T {The legs sit behind the switch so they act only in the attenuation state and their switches do not load the line in the} -600 -680 0 0 0.3 0.3 {}
-T {reference state. The tail capacitor is the phase correction of A CMOS K-Band 6-bit Attenuator With Low Phase Imbalance} -600 -660 0 0 0.3 0.3 {}
-T {for Phased Array Applications, Section II.A. Code c adds (-1.05 + 0.3 c) dB to the bit, code 4 is the power-up code.} -600 -640 0 0 0.3 0.3 {}
-T {Switch gates: one 12k rppd gate resistor per 25 um unit (m), so off switches ride the signal and settle within 3 ns.} -600 -610 0 0 0.3 0.3 {}
+T {The trim legs are placed behind the shunt switch, in parallel with Rp, so they act only in the attenuation state.} -600 -680 0 0 0.3 0.3 {}
+T {Code c adds (-1.05 + 0.3 c) dB to the bit, and code 4 is the power-up code. The tail capacitor is the phase correction} -600 -660 0 0 0.3 0.3 {}
+T {of A CMOS K-Band 6-bit Attenuator With Low Phase Imbalance for Phased Array Applications, Section II.A.} -600 -640 0 0 0.3 0.3 {}
