@@ -39,7 +39,7 @@ xrdet det_drive det 0 rhigh w=1u l=3.42u m=1 b=0
 xrtap tap_src tap 0 rhigh w=1u l=1.3u m=1 b=0
 
 * CONTROLS
-vnull null 0 dc 0 pwl(0 {vdd} 70.0n {vdd} 70.1n 0 110.0n 0 110.1n {vdd} 140.0n {vdd}
+vnull nulling 0 dc 0 pwl(0 {vdd} 70.0n {vdd} 70.1n 0 110.0n 0 110.1n {vdd} 140.0n {vdd}
 + 140.1n 0 180.0n 0 180.1n {vdd} 210.0n {vdd} 210.1n 0 250.0n 0
 + 250.1n {vdd} 280.0n {vdd} 280.1n 0 320.0n 0 320.1n {vdd} 350.0n {vdd}
 + 350.1n 0 390.0n 0 390.1n {vdd})
@@ -54,7 +54,7 @@ vlatch latch 0 dc 0 pwl(0 0 105.0n 0 105.1n {vdd} 110.0n {vdd} 110.1n 0 175.0n 0
 vcal cal_en 0 dc {vdd}
 
 * DEVICE UNDER TEST
-xdut det tap track null latch cal_en cmp vdd 0 comparator
+xdut det tap track nulling latch cal_en cmp vdd 0 comparator
 xload cmp 0 cparasitic C=5f
 
 * The inputs, the hold node and the latch inputs float in the Test state, so .noise finds no operating point.

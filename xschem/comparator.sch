@@ -7,7 +7,7 @@ E {}
 C {ipin.sym} 40 40 0 0 {name=p1 lab=det}
 C {ipin.sym} 40 80 0 0 {name=p2 lab=tap}
 C {ipin.sym} 40 120 0 0 {name=p3 lab=track}
-C {ipin.sym} 40 160 0 0 {name=p4 lab=null}
+C {ipin.sym} 40 160 0 0 {name=p4 lab=nulling}
 C {ipin.sym} 40 200 0 0 {name=p5 lab=latch}
 C {ipin.sym} 40 240 0 0 {name=p6 lab=cal_en}
 C {opin.sym} 40 280 0 0 {name=p7 lab=cmp}
@@ -65,13 +65,13 @@ T {half the pMOS width for even edges} 3040 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=MP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 530 0 0 {name=l42 lab=null_b}
 C {lab_pin.sym} 220 470 0 0 {name=l43 lab=VDD}
-C {lab_pin.sym} 180 500 0 0 {name=l44 lab=null}
+C {lab_pin.sym} 180 500 0 0 {name=l44 lab=nulling}
 C {lab_pin.sym} 220 500 0 0 {name=l45 lab=VDD}
 T {minimum logic inverter} 240 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=MN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 470 0 0 {name=l46 lab=null_b}
 C {lab_pin.sym} 620 530 0 0 {name=l47 lab=VSS}
-C {lab_pin.sym} 580 500 0 0 {name=l48 lab=null}
+C {lab_pin.sym} 580 500 0 0 {name=l48 lab=nulling}
 C {lab_pin.sym} 620 500 0 0 {name=l49 lab=VSS}
 T {half the pMOS width for even edges} 640 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 500 0 0 {name=MP4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
