@@ -9,7 +9,6 @@ namespace eval calbench {
     variable edge_ps 100
     variable rf_dbm 0.0
     variable rf_ghz 20.0
-    variable coupling_pf 2.0
     variable supply_step_mv 3.0
     variable noise_hold_ns 4.0
     variable step_ps 2.5
@@ -251,9 +250,9 @@ proc calbench::schedule {mode} {
         set t [expr {$t + 4 * $clock_ns}]
         for {set decision 0} {$decision < 3} {incr decision} {
             lappend steps [list null $t]
-            set t [expr {$t + 3 * $clock_ns}]
+            set t [expr {$t + 4 * $clock_ns}]
             lappend steps [list ref $t]
-            set t [expr {$t + 2 * $clock_ns}]
+            set t [expr {$t + 4 * $clock_ns}]
             lappend steps [list test $t]
             set t [expr {$t + 2 * $clock_ns}]
         }
@@ -282,7 +281,9 @@ proc calbench::supply_pwl {steps stop_ns} {
 # TRANSIENT OF THE WHOLE CIRCUIT
 
 # Mode 0 or 1 from reset with the logic in d_cosim; returns the codes that it left and
-# the mean supply power while busy.
+# the mean supply power while busy. The ports are DC-coupled: with 2 pF at each port the
+# switching charge of the bits holds the line off 0 V past the latch, and the held
+# detector gate turns that into hundreds of millivolts at det (linekick bench).
 proc calbench::calibrate {mode trim8_in trim16_in noise} {
     variable root
     variable dir
@@ -292,7 +293,6 @@ proc calbench::calibrate {mode trim8_in trim16_in noise} {
     variable edge_ps
     variable rf_dbm
     variable rf_ghz
-    variable coupling_pf
     variable step_ps
     variable reltol
     variable controls
@@ -315,10 +315,8 @@ proc calbench::calibrate {mode trim8_in trim16_in noise} {
         "vdd supply 0 [supply_pwl $steps $stop]" \
         "rsupply supply vdd 0.5" \
         "vrf source 0 dc 0 sin(0 $amplitude ${rf_ghz}e9)" \
-        "rsource source rfin_pad 50" \
-        "cin rfin_pad rfin ${coupling_pf}p" \
-        "cout rfout rfout_pad ${coupling_pf}p" \
-        "rload rfout_pad 0 50" \
+        "rsource source rfin 50" \
+        "rload rfout 0 50" \
         "vclk clk 0 pulse(0 $vdd ${half}n $edge $edge [expr {$half - $edge_ps * 1e-3}]n ${clock_ns}n)" \
         "vrst rst_n 0 pwl(0 0 ${reset_ns}n 0 [expr {$reset_ns + $edge_ps * 1e-3}]n $vdd)" \
         "vlow low 0 dc 0" \

@@ -19,33 +19,38 @@ venv envelope 0 pwl(0 0 70n 0 71n {a27} 130n {a27} 131n {a26} 170n {a26} 171n 0
 brf emf 0 v = v(scale) * v(envelope) * sin(2*pi*20e9*time)
 vac emf rf_src dc 0 ac 1
 rsource rf_src rf 50
-rload rf 0 50
+rload rf kick 50
+* Line disturbance from the switching charge of the six bits, 100 mV on rf through 25 Ohm.
+* Its amplitude is zero except in the disturbance run below.
+vkick kick 0 dc 0 exp(0 0 50n 20p 50.06n 3n)
 
 * CONTROLS
 * The DC values serve .ac and .noise, the PWL values the transient.
 vcal cal_drive 0 dc {vdd}
 vwake wake_drive 0 dc 0 pwl(0 {vdd} 40n {vdd} 40.1n 0 170n 0 170.1n {vdd} 210n {vdd} 210.1n 0)
 vrange range_drive 0 dc 0 pwl(0 0 168n 0 168.1n {vdd})
-vtrack track_drive 0 dc {vdd}
+vtrack track_drive 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vnull null_drive 0 dc {vdd} pwl(0 {vdd} 70n {vdd} 70.1n 0 170n 0 170.1n {vdd} 240n {vdd} 240.1n 0)
 vlatch latch_drive 0 dc 0
 rcal cal_drive cal_en 500
 rwake wake_drive wake 500
 rrange range_drive range 500
 rtrack track_drive track 500
-rnull null_drive null 500
+rnull null_drive nulling 500
 rlatch latch_drive latch 500
 
 * DEVICES UNDER TEST
 xdet rf det rep wake range cal_en vdd_det 0 detector
 xdiv rep det tap 0 tapdiv
-xcmp det tap track null latch cal_en cmp vdd 0 comparator
+xcmp det tap track nulling latch cal_en cmp vdd 0 comparator
 xload cmp 0 cparasitic C=5f
 
 * The held gates have no DC path, so these bleeders give .ac and .noise the operating point that Wake sets.
 * They leak about 25 pA into 4.6 pF of held gate, some 2 uV over this run.
 rbleed1 xdet.gate det 1g
 rbleed2 xdet.rgate rep 1g
+
+.csparam supply = vdd
 
 .control
 * PORT LEVEL
@@ -90,5 +95,22 @@ echo "idd_ua = $&idd_ua"
 * SETTLING RECORD
 linearize v(det) v(tap)
 wrdata settle.txt v(det) v(tap)
+
+* LINE DISTURBANCE
+* The bits switch as Test begins, so the tap is held from 5 ns before the pulse, with RF off.
+* det is compared with a quiet run 15 ns after the pulse. The 0.206 V source gives a 100 mV peak on rf.
+save v(det) v(rf)
+alter @vtrack[pwl] = [ 0 $&supply 45n $&supply 45.1n 0 ]
+tran 20p 66n
+meas tran det_quiet find v(det) at=65n
+set quiet = "$&det_quiet"
+alter @vkick[exp] = [ 0 0.206 50n 20p 50.06n 3n ]
+tran 20p 66n
+meas tran det_pulse find v(det) at=65n
+meas tran rf_peak max v(rf) from=50n to=52n
+let det_kick_uv = (det_pulse - $quiet) * 1e6
+let rf_peak_mv = rf_peak * 1e3
+echo "det_kick_uv = $&det_kick_uv"
+echo "rf_peak_mv = $&rf_peak_mv"
 .endc
 .end

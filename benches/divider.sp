@@ -25,13 +25,13 @@ rcal cal_drive cal_en 500
 rwake wake_drive wake 500
 vrange range 0 0
 vtrack track 0 {vdd}
-vnull null 0 {vdd}
+vnull nulling 0 {vdd}
 vlatch latch 0 0
 
 * DEVICE UNDER TEST
 xdet rf det rep wake range cal_en vdd 0 detector
 xdiv rep det tap 0 tapdiv
-xcmp det tap track null latch cal_en cmp vdd 0 comparator
+xcmp det tap track nulling latch cal_en cmp vdd 0 comparator
 xload cmp 0 cparasitic C=5f
 
 * The held gates have no DC path, so these bleeders give .ac the operating point that Wake sets.

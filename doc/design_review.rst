@@ -84,3 +84,47 @@ is not built yet, the row says so and the part stands in ``signoff/pending``.
      - ``divider_ratio`` is the share of a change of det at the tap with detector
        and replica attached, and the tap is chosen to make it 0.891.
      - ``divider_ratio`` and its ten mismatch samples.
+
+Cases of the second reading
+---------------------------
+
+Each case was run as the shortest simulation that shows it, on a copy of the project
+where the plan differs from what we built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 33 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With the tap held on a capacitor to VSS, det follows VDD through its load while
+       the held tap does not, so a supply dip between Ref and the latch reads as
+       envelope. A 3 mV dip 5 ns into Test moved the comparator's input difference
+       by CASE1_VSS at typical (``supply`` bench, hold returned to VSS on a copy).
+     - serious
+     - The hold capacitor returns to VDD. CASE1_FIX
+     - ``supply_dip`` row (``supply`` bench at every corner); ``trim16`` and
+       ``calibrate`` carry a 3 mV dip in every Test step.
+   * - With AC-coupled ports, switching charge moves the RF line slowly, and the held
+       detector gate passes what is left at the latch to det.
+     - serious
+     - CASE2_FIX
+     - CASE2_COVER
+   * - Without a device that tracks switch resistance in the bridge, the bypass and
+       shunt switches both shrink bt2 and bt4 at the slow corner. With the bridge
+       resistors as fixed resistors the four small bits summed 0.415 dB of error at
+       ss_hot, 0.187 dB at ss_cold and 0.195 dB at ff_cold (``sparam`` on a copy).
+     - serious
+     - An always-on nMOS in series with the bridge resistor of bt2 and bt4, sized so
+       the attenuation state's loss rises with switch resistance as the reference
+       loss does. The summed error is 0.001 to 0.028 dB over the four corners.
+     - ``small_bits`` row (``sparam`` at every corner).
+   * - A registered attenuation output holds the last word once the calibration
+       clock stops, so ATT changed after calibration never reaches the cells.
+     - serious
+     - Handled from the first cut: CLK may stop once BUSY is low, and ATT then drives
+       att_q combinationally in every mode.
+     - ``tests/logic/tb_prephase_cal.sv`` changes ATT with CLK stopped in modes 0, 1
+       and 2; the logic bench around the model will repeat it (not built yet).

@@ -46,13 +46,9 @@ module prephase_cal (
     assign trial_low = trial - 3'd1;
     assign testing   = busy && step == TEST;
 
-    always_comb begin
-        case (step)
-            WAKE:      last_clock = count == 2'd3;
-            NULL_STEP: last_clock = count == 2'd2;
-            default:   last_clock = count == 2'd1;
-        endcase
-    end
+    // Wake, Null and Ref last four clocks and Test two. The tap sees about 5 kOhm
+    // into its 1.2 pF hold, so it needs four clocks to settle within 0.7%.
+    assign last_clock = step == TEST ? count == 2'd1 : count == 2'd3;
 
     // SEQUENCE
     always_ff @(posedge clk or negedge rst_n) begin

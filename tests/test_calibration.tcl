@@ -8,9 +8,9 @@ set calbench::vdd 1.2
 proc step_start {mode index} {
     lindex [lindex [calbench::schedule $mode] 2] $index 1
 }
-same schedule_mode1_span {lrange [calbench::schedule 1] 0 1} {25.0 275.0}
-same schedule_mode0_span {lrange [calbench::schedule 0] 0 1} {25.0 525.0}
-same schedule_first_test {step_start 1 3} 115.0
+same schedule_mode1_span {lrange [calbench::schedule 1] 0 1} {25.0 365.0}
+same schedule_mode0_span {lrange [calbench::schedule 0] 0 1} {25.0 705.0}
+same schedule_first_test {step_start 1 3} 145.0
 same schedule_second_wake {lindex [lindex [calbench::schedule 0] 2 10] 0} wake
 same schedule_steps {llength [lindex [calbench::schedule 0] 2]} 20
 

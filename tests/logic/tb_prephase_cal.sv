@@ -78,7 +78,7 @@ module tb_prephase_cal;
         check("mode 0 trim8 rounds 2.6 up to 3", trim8 == 3'd3);
         check("mode 0 trim16 rounds 5.3 down to 5", trim16 == 3'd5);
         check("mode 0 six decisions", latches == 6);
-        check("mode 0 lasts 50 clocks", busy_clocks == 50);
+        check("mode 0 lasts 68 clocks", busy_clocks == 68);
         check("mode 0 arms agree after calibration", trim8a == trim8 && trim8b == trim8 && trim16a == trim16 && trim16b == trim16);
         passes_att("mode 0");
 
@@ -101,7 +101,7 @@ module tb_prephase_cal;
         check("mode 1 keeps trim8 preset", trim8 == 3'd6);
         check("mode 1 trim16 rounds 3.4 to 3", trim16 == 3'd3);
         check("mode 1 three decisions", latches == 3);
-        check("mode 1 lasts 25 clocks", busy_clocks == 25);
+        check("mode 1 lasts 34 clocks", busy_clocks == 34);
         passes_att("mode 1");
 
         // MODE 2: both preset, no search
