@@ -20,12 +20,12 @@ cout rfout rfout_pad {coupling}
 rload rfout_pad 0 50
 
 * SEQUENCE OF ONE 16 DB DECISION
-* Wake 0 to 40 ns and Null to 80 ns at att 63, Ref to 120 ns at att 31, Test at att 32,
+* Wake 0 to 40 ns and Null to 80 ns at att 63 (null falls at 75 ns), Ref to 120 ns at att 31, Test at att 32,
 * latch at 135 ns. Both arms of each Pi at code 4.
 vcal cal_en 0 dc {vdd}
 vrange range 0 dc 0
 vwake wake 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
-vnull nulling 0 pwl(0 {vdd} 80n {vdd} 80.1n 0)
+vnull nulling 0 pwl(0 {vdd} 75n {vdd} 75.1n 0)
 vtrack track 0 pwl(0 {vdd} 120n {vdd} 120.1n 0)
 vlatch latch 0 pwl(0 0 135n 0 135.1n {vdd})
 vlow low 0 dc 0

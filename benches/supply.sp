@@ -12,11 +12,12 @@ rsource source rfout 50
 rload rfout 0 50
 
 * SEQUENCE
-* Wake 0 to 40 ns, Null to 80 ns, Ref to 120 ns, Test to 140 ns, latch at 135 ns
+* Wake 0 to 40 ns, Null to 80 ns (null falls at 75 ns), Ref to 120 ns, Test to 140 ns,
+* latch at 135 ns
 vcal cal_en 0 dc {vdd}
 vrange range 0 dc 0
 vwake wake 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
-vnull nulling 0 pwl(0 {vdd} 80n {vdd} 80.1n 0)
+vnull nulling 0 pwl(0 {vdd} 75n {vdd} 75.1n 0)
 vtrack track 0 pwl(0 {vdd} 120n {vdd} 120.1n 0)
 vlatch latch 0 pwl(0 0 135n 0 135.1n {vdd})
 

@@ -36,6 +36,7 @@ module prephase_cal (
     logic       search16;
     logic       started;
     logic       latch_armed;
+    logic       null_released;
 
     logic [2:0] trial;
     logic [2:0] trial_low;
@@ -109,6 +110,14 @@ module prephase_cal (
         end
     end
 
+    // NULL RELEASE
+    // Null ends at the falling edge in the last Null clock, so the comparator takes its
+    // null sample before the Ref state reaches RFOUT through the switch gate delays.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) null_released <= 1'b0;
+        else        null_released <= busy && step == NULL_STEP && last_clock;
+    end
+
     // LATCH STROBE
     // Rises at the falling edge in the second Test clock and falls at the rising
     // edge where cmp is read, so the comparator sees 15 ns of settled Test state.
@@ -122,7 +131,7 @@ module prephase_cal (
     // CONTROLS
     assign cal_en  = busy;
     assign wake    = busy && step == WAKE;
-    assign nulling = busy && (step == WAKE || step == NULL_STEP);
+    assign nulling = busy && (step == WAKE || step == NULL_STEP) && !null_released;
     assign track   = busy && step != TEST;
     assign range   = busy && !search16;
 

@@ -13,31 +13,19 @@ C {ipin.sym} 40 240 0 0 {name=p6 lab=cal_en}
 C {opin.sym} 40 280 0 0 {name=p7 lab=cmp}
 C {iopin.sym} 40 320 0 0 {name=p8 lab=VDD}
 C {iopin.sym} 40 360 0 0 {name=p9 lab=VSS}
-T {The hold also opens for about 1 ns after null falls, so the null sample carries the same switch charge as the held tap. The clamps open inside that window.} 240 40 0 0 0.3 0.3 {}
+T {The hold tracks through Null and Ref. Null falls half a clock before Ref reaches RFOUT, so the clamps open on a settled det and tap.} 240 40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MP1a l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l10 lab=track_b}
 C {lab_pin.sym} 220 170 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 180 200 0 0 {name=l12 lab=track}
 C {lab_pin.sym} 220 200 0 0 {name=l13 lab=VDD}
-T {NAND of track and the null window, gates the pMOS hold switch} 240 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MP1b l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 230 0 0 {name=l14 lab=track_b}
-C {lab_pin.sym} 620 170 0 0 {name=l15 lab=VDD}
-C {lab_pin.sym} 580 200 0 0 {name=l16 lab=window_b}
-C {lab_pin.sym} 620 200 0 0 {name=l17 lab=VDD}
-T {NAND, window input} 640 140 0 0 0.2 0.2 {}
+T {inverts track, gates the pMOS hold switch} 240 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MN1a l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 0 {name=l18 lab=track_b}
-C {lab_pin.sym} 1020 230 0 0 {name=l19 lab=stack_t}
+C {lab_pin.sym} 1020 230 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 980 200 0 0 {name=l20 lab=track}
 C {lab_pin.sym} 1020 200 0 0 {name=l21 lab=VSS}
-T {NAND series pair, twice the inverter width} 1040 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MN1b l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 170 0 0 {name=l22 lab=stack_t}
-C {lab_pin.sym} 1420 230 0 0 {name=l23 lab=VSS}
-C {lab_pin.sym} 1380 200 0 0 {name=l24 lab=window_b}
-C {lab_pin.sym} 1420 200 0 0 {name=l25 lab=VSS}
-T {NAND series pair} 1440 140 0 0 0.2 0.2 {}
+T {inverts track, strong enough for the hold switch chain} 1040 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=MP2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 230 0 0 {name=l26 lab=track_buf}
 C {lab_pin.sym} 1820 170 0 0 {name=l27 lab=VDD}
@@ -134,78 +122,6 @@ C {lab_pin.sym} 1420 830 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 1380 800 0 0 {name=l88 lab=clamp_b}
 C {lab_pin.sym} 1420 800 0 0 {name=l89 lab=VSS}
 T {slow clamp edge} 1440 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 800 0 0 {name=MP16 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 830 0 0 {name=l90 lab=window_d1}
-C {lab_pin.sym} 1820 770 0 0 {name=l91 lab=VDD}
-C {lab_pin.sym} 1780 800 0 0 {name=l92 lab=clamp}
-C {lab_pin.sym} 1820 800 0 0 {name=l93 lab=VDD}
-T {long inverters end the null window after the clamps open} 1840 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 800 0 0 {name=MN16 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 770 0 0 {name=l94 lab=window_d1}
-C {lab_pin.sym} 2220 830 0 0 {name=l95 lab=VSS}
-C {lab_pin.sym} 2180 800 0 0 {name=l96 lab=clamp}
-C {lab_pin.sym} 2220 800 0 0 {name=l97 lab=VSS}
-T {window delay} 2240 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 800 0 0 {name=MP17 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 830 0 0 {name=l98 lab=window_d2}
-C {lab_pin.sym} 2620 770 0 0 {name=l99 lab=VDD}
-C {lab_pin.sym} 2580 800 0 0 {name=l100 lab=window_d1}
-C {lab_pin.sym} 2620 800 0 0 {name=l101 lab=VDD}
-T {window delay} 2640 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 800 0 0 {name=MN17 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 770 0 0 {name=l102 lab=window_d2}
-C {lab_pin.sym} 3020 830 0 0 {name=l103 lab=VSS}
-C {lab_pin.sym} 2980 800 0 0 {name=l104 lab=window_d1}
-C {lab_pin.sym} 3020 800 0 0 {name=l105 lab=VSS}
-T {window delay} 3040 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1100 0 0 {name=MP18 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1130 0 0 {name=l106 lab=window_d3}
-C {lab_pin.sym} 220 1070 0 0 {name=l107 lab=VDD}
-C {lab_pin.sym} 180 1100 0 0 {name=l108 lab=window_d2}
-C {lab_pin.sym} 220 1100 0 0 {name=l109 lab=VDD}
-T {window delay} 240 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1100 0 0 {name=MN18 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1070 0 0 {name=l110 lab=window_d3}
-C {lab_pin.sym} 620 1130 0 0 {name=l111 lab=VSS}
-C {lab_pin.sym} 580 1100 0 0 {name=l112 lab=window_d2}
-C {lab_pin.sym} 620 1100 0 0 {name=l113 lab=VSS}
-T {window delay} 640 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1100 0 0 {name=MP19 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 1130 0 0 {name=l114 lab=window_end}
-C {lab_pin.sym} 1020 1070 0 0 {name=l115 lab=VDD}
-C {lab_pin.sym} 980 1100 0 0 {name=l116 lab=window_d3}
-C {lab_pin.sym} 1020 1100 0 0 {name=l117 lab=VDD}
-T {window delay} 1040 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1100 0 0 {name=MN19 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 1070 0 0 {name=l118 lab=window_end}
-C {lab_pin.sym} 1420 1130 0 0 {name=l119 lab=VSS}
-C {lab_pin.sym} 1380 1100 0 0 {name=l120 lab=window_d3}
-C {lab_pin.sym} 1420 1100 0 0 {name=l121 lab=VSS}
-T {window delay} 1440 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1100 0 0 {name=MP20a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 1130 0 0 {name=l122 lab=window_b}
-C {lab_pin.sym} 1820 1070 0 0 {name=l123 lab=VDD}
-C {lab_pin.sym} 1780 1100 0 0 {name=l124 lab=null_b}
-C {lab_pin.sym} 1820 1100 0 0 {name=l125 lab=VDD}
-T {NAND, low from the fall of null to the end of the window} 1840 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1100 0 0 {name=MP20b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 1130 0 0 {name=l126 lab=window_b}
-C {lab_pin.sym} 2220 1070 0 0 {name=l127 lab=VDD}
-C {lab_pin.sym} 2180 1100 0 0 {name=l128 lab=window_end}
-C {lab_pin.sym} 2220 1100 0 0 {name=l129 lab=VDD}
-T {NAND, window input} 2240 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1100 0 0 {name=MN20a l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 1070 0 0 {name=l130 lab=window_b}
-C {lab_pin.sym} 2620 1130 0 0 {name=l131 lab=stack_w}
-C {lab_pin.sym} 2580 1100 0 0 {name=l132 lab=null_b}
-C {lab_pin.sym} 2620 1100 0 0 {name=l133 lab=VSS}
-T {NAND series pair} 2640 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1100 0 0 {name=MN20b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 1070 0 0 {name=l134 lab=stack_w}
-C {lab_pin.sym} 3020 1130 0 0 {name=l135 lab=VSS}
-C {lab_pin.sym} 2980 1100 0 0 {name=l136 lab=window_end}
-C {lab_pin.sym} 3020 1100 0 0 {name=l137 lab=VSS}
-T {NAND series pair} 3040 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=MP5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1430 0 0 {name=l138 lab=latch_b}
 C {lab_pin.sym} 220 1370 0 0 {name=l139 lab=VDD}
@@ -284,12 +200,12 @@ C {lab_pin.sym} 2220 1670 0 0 {name=l185 lab=hold}
 C {lab_pin.sym} 2180 1700 0 0 {name=l186 lab=track_b}
 C {lab_pin.sym} 2220 1700 0 0 {name=l187 lab=VDD}
 T {pMOS half carries the upper tap range} 2240 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1700 0 0 {name=MNdummy l=0.13u w=6.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1700 0 0 {name=MNdummy l=0.13u w=7.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 1670 0 0 {name=l188 lab=hold}
 C {lab_pin.sym} 2620 1730 0 0 {name=l189 lab=hold}
 C {lab_pin.sym} 2580 1700 0 0 {name=l190 lab=track_late}
 C {lab_pin.sym} 2620 1700 0 0 {name=l191 lab=VSS}
-T {set in simulation to center the residual switch charge over the corners} 2640 1640 0 0 0.2 0.2 {}
+T {7.8 um, set with the real detector and divider so that half a trim step decides both ways at typical} 2640 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1700 0 0 {name=MPdummy l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 1730 0 0 {name=l192 lab=hold}
 C {lab_pin.sym} 3020 1670 0 0 {name=l193 lab=hold}

@@ -36,6 +36,15 @@ module tb_prephase_cal;
     end
 
     always @(posedge latch) latches++;
+
+    // Null must end half a clock before att_q leaves the null state
+    int early_nulls = 0;
+    int late_nulls = 0;
+    always @(negedge nulling) begin
+        #1;
+        if (busy && att_q == 6'd63 && !clk) early_nulls++;
+        else if (busy) late_nulls++;
+    end
     always @(posedge clk) if (busy) busy_clocks++;
 
     task automatic check(input string name, input bit ok);
@@ -52,6 +61,8 @@ module tb_prephase_cal;
         rst_n = 1'b0;
         latches = 0;
         busy_clocks = 0;
+        early_nulls = 0;
+        late_nulls = 0;
         #23 rst_n = 1'b1;
         repeat (3) @(posedge clk);
         wait (!busy);
@@ -78,6 +89,7 @@ module tb_prephase_cal;
         check("mode 0 trim8 rounds 2.6 up to 3", trim8 == 3'd3);
         check("mode 0 trim16 rounds 5.3 down to 5", trim16 == 3'd5);
         check("mode 0 six decisions", latches == 6);
+        check("mode 0 null ends half a clock before Ref", early_nulls == 6 && late_nulls == 0);
         check("mode 0 lasts 68 clocks", busy_clocks == 68);
         check("mode 0 arms agree after calibration", trim8a == trim8 && trim8b == trim8 && trim16a == trim16 && trim16b == trim16);
         passes_att("mode 0");

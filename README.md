@@ -22,7 +22,7 @@ Rows still open, with their reasons, are in `signoff/pending`, which CI prints.
 
 | Command | What it does |
 |---|---|
-| `make main` | Main job at typical: the full power-up calibration of the whole circuit from reset (mode 0, transistors, about 20 minutes), then the S-parameters of all 64 states, with their figures printed |
+| `make main` | Main job at typical: the full power-up calibration of the whole circuit from reset (mode 0, transistors, about an hour on one core), then the S-parameters of all 64 states, with their figures printed |
 | `make check` | The project's tests, then `signoff run` on every configuration in `signoff/`, then `signoff/pending`. `.ci/run` calls this |
 | `make test` | The project's own tests alone (measurements, bench arithmetic, logic) |
 | `signoff sim signoff/prephase.toml BENCH --corner tt` | One bench at one corner, while designing |
@@ -49,14 +49,16 @@ The project needs `signoff`, ngspice 45 with XSPICE and d_cosim, Icarus Verilog 
 
 ## Calibration
 
-The search runs the 8 dB bit first and then the 16 dB bit, 25 clocks each. Each search starts with Wake (4 clocks), which connects the detector's gate bias with the range switch in its new position, followed by three decisions of Null (3 clocks, all bits on), Ref (2 clocks, the smaller bits) and Test (2 clocks, the bit under search). In Test arm a of the Pi under search takes the trial code and arm b one code less, so the search rounds to the nearest code. The comparator latches at the falling edge in the middle of the second Test clock, and the logic reads it at the next rising edge.
+The search runs the 8 dB bit first and then the 16 dB bit, 34 clocks each, so a full calibration takes 68 clocks (680 ns at 100 MHz). Each search starts with Wake, which connects the detector's gate bias with the range switch in its new position. Three decisions follow, MSB first, each of Null (all bits on), Ref (the smaller bits) and Test (the bit under search). In Test, arm a of the Pi under search takes the trial code and arm b one code less, so the search rounds to the nearest code. The comparator latches at the falling edge in the middle of the second Test clock, and the logic reads it at the next rising edge.
 
 | Step | Clocks | att_q | wake | null | track |
 |---|---|---|---|---|---|
 | Wake | 4 | 63 | 1 | 1 | 1 |
-| Null | 3 | 63 | 0 | 1 | 1 |
-| Ref | 2 | 15 or 31 | 0 | 0 | 1 |
+| Null | 4 | 63 | 0 | 1 | 1 |
+| Ref | 4 | 15 (8 dB search) or 31 (16 dB search) | 0 | 0 | 1 |
 | Test | 2 | 16 or 32 | 0 | 0 | 0 |
+
+`range` is high through the 8 dB search. Null and Ref last four clocks, not the three and two first planned, because the tap sees about 5 kOhm into the comparator's 1.2 pF hold and needs 40 ns to settle within 0.7%.
 
 ## Tree
 

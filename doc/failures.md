@@ -31,6 +31,8 @@ found the entry says so, and the row it touches stands in `signoff/pending`.
 - **The StrongARM's offset reached 10 mV.** Larger StrongARM devices, a second preamplifier stage and 0.2 pF storage capacitors brought most samples under 0.41 mV input-referred. One of five seeded samples still resolves 0.54 mV.
 - **A second pass traded one corner for another.** Releasing the input clamps 11 ns into Null stored their kT/C on the offset-storage capacitors and cut the noise estimate from 284 to 169 uV, and a hold window 20 ns into Null fixed ff_cold. Both windows come from RC delays, which at ss_cold open too late, so ss_cold resolved 575 uV and two of five mismatch samples failed. We kept the first pass. A window timed from the clock is the likely fix.
 
+- **The comparator decided wrongly inside the analog top although its own bench resolved 100 uV.** With the real divider the tap sees about 5 kOhm, not the bench's 2 kOhm. The null window, which reopened the hold switch for about a nanosecond when null fell, kicked the tap by tens of millivolts, and the clamps released while det was already moving toward the Ref state, because Null ended on the same clock edge as the switch gates. Half a trim step (0.15 dB at about 23 mV of envelope) decided 0 both ways, an offset near 5 mV. Null now ends at the falling edge half a clock before Ref, the null window is gone, and the nMOS dummy of the hold switch is 7.8 um, set so that half a trim step decides both ways at typical. This was set at one corner and one level, so the corners and mismatch stay open.
+
 ## Logic and benches
 
 - **The comparator never auto-zeroed inside the analog top.** Its Null input was a port named `null`, which ngspice does not map to the net connected above, so the port floated high and the clamps stayed on. The comparator's own bench named its top-level net `null` too and passed by coincidence. The port is now `nulling`, and the supply-dip bench, which drives it from a net of another name, showed the clamps releasing.
