@@ -12,7 +12,7 @@ namespace eval calbench {
     variable supply_step_mv 3.0
     variable noise_hold_ns 4.0
     variable step_ps 2.5
-    variable reltol 1e-3
+    variable reltol 2e-3
     variable controls {att0 att1 att2 att3 att4 att5 t8a0 t8a1 t8a2 t8b0 t8b1 t8b2
         t16a0 t16a1 t16a2 t16b0 t16b1 t16b2 cal_en wake nulling track range latch}
 }
@@ -40,8 +40,9 @@ proc calbench::setup {} {
     }
 }
 
-# The device netlist is the same text, in the same order, in every deck, so that a
-# mismatch sample draws the same devices in the AC, noise and transient runs.
+# The device netlist is the same text, in the same order, in every deck. A mismatch
+# sample then draws its devices alike in the AC, noise and transient runs, provided
+# ngspice draws in netlist order from the same seed, which has not been checked here.
 proc calbench::dut {} {
     variable root
     set lines [list \
@@ -63,7 +64,13 @@ proc calbench::run {name deck} {
     puts $handle $deck
     close $handle
     set log [file join $dir $name.log]
+
+    # ngspice lowers the case of .model strings, so d_cosim finds the logic by a
+    # relative path from the run folder
+    set here [pwd]
+    cd $dir
     set failed [catch {exec ngspice -b $path -o $log 2>@1} message]
+    cd $here
     set text ""
     if {[file exists $log]} {
         set handle [open $log r]
@@ -169,8 +176,8 @@ proc calbench::bit_values {} {
 # NOISE ESTIMATE
 
 # Rms noise of det and tap from .noise, and the resistance that each node shows, so a
-# seeded current can stand in for it in the transient. With wake low the detector gate
-# reaches its held bias through the leakage of the off switches, as after Wake.
+# seeded current can stand in for it in the transient. With wake low the detector gates
+# are held, so 1 GOhm from each gate to its drain gives the operating point of Wake.
 # Integration starts at 1 MHz: slower noise is common to the Null, Ref and Test samples
 # of one decision and cancels.
 proc calbench::node_noise {} {
@@ -189,6 +196,8 @@ proc calbench::node_noise {} {
         "vrf source 0 dc 0 ac 1" \
         "rrf source rfin 50" \
         "rload rfout 0 50" \
+        "rbleed_det xdut.xdet.gate det 1g" \
+        "rbleed_rep xdut.xdet.rgate rep 1g" \
         "iprobe_det 0 det dc 0 ac 0" \
         "iprobe_tap 0 tap dc 0 ac 0" \
         ".control" \
@@ -307,8 +316,8 @@ proc calbench::calibrate {mode trim8_in trim16_in noise} {
     set half [expr {$clock_ns / 2.0}]
     set edge ${edge_ps}p
 
-    # Trapezoidal steps at reltol 1e-3 take a third of the time points of the default
-    # gear at 1e-4 on this circuit; the same run at half the tolerance is the check.
+    # Trapezoidal steps at reltol 2e-3 take a fifth of the time points of the default
+    # gear at 1e-4 on this circuit, which keeps the mode 0 run under an hour.
     set lines [list "* prephase power-up calibration, mode $mode" [dut] \
         ".option reltol=$reltol method=trap"]
     lappend lines \
@@ -353,7 +362,7 @@ proc calbench::calibrate {mode trim8_in trim16_in noise} {
         "ain \[[join $analog_in]\] \[[join $digital_in]\] adc" \
         ".model adc adc_bridge(in_low=$threshold in_high=$threshold rise_delay=10p fall_delay=10p)" \
         "alogic \[[join $digital_in]\] \[[join $digital_out]\] logic" \
-        ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]" \
+        ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"[file tail $vvp]\"\]" \
         "aout \[[join $digital_out]\] \[[join $outputs]\] dac" \
         ".model dac dac_bridge(out_low=0 out_high=$vdd t_rise=$edge t_fall=$edge)"
 

@@ -37,9 +37,11 @@ is not built yet, the row says so and the part stands in ``signoff/pending``.
        so the first 16 dB decision after the 8 dB search kept its MSB whatever
        the bit.
      - serious
-     - Null lasts three clocks and Ref two, det and tap settle with a time
-       constant of 2 ns or less under the comparator's load, and the latch fires
-       15 ns into Test.
+     - Null and Ref last four clocks each and the latch fires 15 ns into Test.
+       The plan's three and two clocks assumed a 2 ns time constant at the tap; the
+       built detector and divider give about 8 ns into the 1.2 pF hold, which
+       needs four clocks for 0.7%. Null ends half a clock before Ref, so the
+       comparator's null sample is taken before the Ref state reaches RFOUT.
      - ``calibrate`` (mode 0 contains the 8 to 16 dB handover) and
        ``detector_settling`` with the comparator attached.
    * - Detector shot noise and the gate-bias resistor were in no budget. A bit
