@@ -390,7 +390,8 @@ proc calbench::calibrate {mode trim8_in trim16_in noise} {
 
     set busy_start [expr {[value $text busy_start] * 1e9}]
     set busy_end [expr {[value $text busy_end] * 1e9}]
-    if {abs($busy_start - $start) > 1.0 || abs($busy_end - $end) > 1.0} {
+    # The bridges and the logic add about 1.1 ns to BUSY's edges
+    if {abs($busy_start - $start) > 2.0 || abs($busy_end - $end) > 2.0} {
         error "calbench: busy ran from $busy_start to $busy_end ns, expected $start to $end"
     }
     set codes {}

@@ -104,16 +104,25 @@ where the plan differs from what we built.
    * - With the tap held on a capacitor to VSS, det follows VDD through its load while
        the held tap does not, so a supply dip between Ref and the latch reads as
        envelope. A 3 mV dip 5 ns into Test moved the comparator's input difference
-       by CASE1_VSS at typical (``supply`` bench, hold returned to VSS on a copy).
+       by 1091 uV at typical (``supply`` bench, hold returned to VSS on a copy).
      - serious
-     - The hold capacitor returns to VDD. CASE1_FIX
+     - The hold capacitor returns to VDD, which brings the shift to 617 to 823 uV
+       over the corners. det follows the dip only in part through its cascode and
+       load, so the case stays open against the project's 100 uV row.
      - ``supply_dip`` row (``supply`` bench at every corner); ``trim16`` and
        ``calibrate`` carry a 3 mV dip in every Test step.
    * - With AC-coupled ports, switching charge moves the RF line slowly, and the held
-       detector gate passes what is left at the latch to det.
+       detector gate passes what is left at the latch to det. With 2 pF at each
+       port the line peaks at 42 to 61 mV after the Test switch and det falls by
+       150 to 290 mV at the latch, against 0.41 mV for half a trim step.
      - serious
-     - CASE2_FIX
-     - CASE2_COVER
+     - None yet. Two series capacitors with 1 kOhm from their midpoint made it
+       worse (a 4.6 ns high-pass passes a 3 ns disturbance), and no passive
+       coupling fast enough to block it keeps the RF load. The long transients run
+       with DC-coupled ports until the line's DC returns or the switching charge
+       are changed.
+     - ``line_kick`` row (``linekick`` bench at every corner), open in
+       ``signoff/pending``.
    * - Without a device that tracks switch resistance in the bridge, the bypass and
        shunt switches both shrink bt2 and bt4 at the slow corner. With the bridge
        resistors as fixed resistors the four small bits summed 0.415 dB of error at

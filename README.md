@@ -14,7 +14,33 @@ The matching inductors L1 to L7 are lumped models with Q = 10 at 20 GHz and sit 
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematics (leaf cells netlisted from xschem, estimated wire loads), none from an extracted layout or the model, which do not exist yet. Run A is the bench logs of a `.ci/run` at commit 4c5d18a, stopped before its whole-circuit runs ended. Run B is `signoff sim` of each bench at commit 6f0ec9e, whose block netlists equal those of 4c5d18a.
+
+| Row | Limit | Result | Corners | Run |
+|---|---|---|---|---|
+| insertion_loss | at most 12 dB | 6.58 to 8.40 dB | tt, ss_hot, ss_cold, ff_cold | A, sparam |
+| phase_error | at most 5 deg (stretch 3) | 0.76 to 1.36 deg | all four | A, sparam |
+| return_loss_in | at least 10 dB | 14.40 to 17.03 dB | all four | A, sparam |
+| return_loss_out | at least 10 dB | 11.83 to 14.06 dB | all four | A, sparam |
+| trim_margin | at least 0.15 dB | 0.26 to 1.09 dB | all four | A, sparam |
+| small_bits (own row) | at most 0.1 dB | 0.001 to 0.028 dB | all four | A, sparam |
+| p1db | at least 5 dBm | 9.02 dBm | tt | A, p1db |
+| detector_envelope | at least 12 mV | 7.49 to 10.96 mV, unmet | all four | A, detector |
+| detector_settling | at most 10 ns | 45 to 51 ns, unmet | all four | A, detector |
+| divider_ratio | 0.889 to 0.893 | 0.8883 (ff_cold, unmet) to 0.8919 | all four | A, divider |
+| divider_ratio_mismatch | 0.889 to 0.893 | 0.89055 to 0.89133 | tt, 10 samples | B, divider |
+| comparator_noise | at most 100 uV | 246 to 306 uV, unmet (estimate from .noise and kT/C) | all four | B, comparator |
+| comparator_resolution | at most 410 uV | 0.92 to over 10 mV, unmet | all four | B, comparator |
+| comparator_resolution_mismatch | at most 410 uV | 1.3 to over 10 mV, unmet | tt, 5 samples | B, comparator |
+| supply_dip (own row) | at most 100 uV | 617 to 823 uV, unmet | all four | B, supply |
+| line_kick (own row) | at most 100 uV | 147 to 205 mV, unmet | all four | B, linekick |
+| trim16 | at most 0.5 dB | 0.05 (ff_cold), 0.26 (ss_hot), 0.74 (ss_cold), 1.00 dB (tt), unmet | all four | B, trim16 |
+| trim16_mismatch | at most 0.5 dB | 0.10, 0.90, 1.10 dB, unmet | tt, 3 samples | B, trim16 |
+| calibration | at most 0.5 dB | CAL_ERROR | tt | B, calibrate |
+| calibration_power | at most 1 mW | CAL_POWER | tt | B, calibrate |
+| model and logic rows | | not built yet | | |
+
+The trim16 errors were read from the found codes and the loss table in the run logs, because the bench's check of BUSY's edges refused those runs (it allowed 1 ns, the bridges add 1.1 ns; it allows 2 ns now). Noise injected at det and tap in trim16 and calibrate is an estimate from .noise, since devices are silent in a transient.
 
 Rows still open, with their reasons, are in `signoff/pending`, which CI prints.
 

@@ -35,6 +35,11 @@ found the entry says so, and the row it touches stands in `signoff/pending`.
 
 ## Logic and benches
 
+- **The 16 dB search kept every trial in the whole circuit.** With the logic in d_cosim, trim16 ended on code 7 at tt, ss_cold and two of three mismatch samples (0.74 to 1.10 dB off), and on the right code at ss_hot, ff_cold and one sample. The comparator decides with an offset inside the analog top that its own bench and the three-block decision run did not show. Not fixed; the trim16 rows stand in `signoff/pending`.
+- **d_cosim could not find the logic in a folder with capitals in its name.** ngspice lowers the case of `.model` strings, so the absolute path of the compiled logic failed in a CI clone under /tmp. The benches run ngspice from the run folder and name the logic by a relative path.
+- **The BUSY check refused every whole-circuit run.** It allowed 1 ns between the schedule and BUSY's edges, while the bridges and the logic add 1.1 ns. It allows 2 ns.
+- **The noise estimate had no operating point at ss_cold.** With the detector gates held, ngspice failed the operating point. The noise deck ties each held gate to its drain through 1 GOhm, which gives the bias that Wake sets.
+
 - **The comparator never auto-zeroed inside the analog top.** Its Null input was a port named `null`, which ngspice does not map to the net connected above, so the port floated high and the clamps stayed on. The comparator's own bench named its top-level net `null` too and passed by coincidence. The port is now `nulling`, and the supply-dip bench, which drives it from a net of another name, showed the clamps releasing.
 - **The d_cosim instance would not load ("NULL connection found").** The bridge output for the Null control was a net named `null`, which XSPICE reads as an unconnected port. The net is called `nulling` in every deck and in the analog top.
 - **A directed logic check read code 5 as 3.** The behavioural comparator in the logic bench added two 3-bit codes in 3-bit width before halving them, so 6 + 5 wrapped. The bench converts each code to real before adding.
