@@ -36,11 +36,11 @@ All figures come from the schematics (leaf cells netlisted from xschem, estimate
 | line_kick (own row) | at most 100 uV | 147 to 205 mV, unmet | all four | B, linekick |
 | trim16 | at most 0.5 dB | 0.05 (ff_cold), 0.26 (ss_hot), 0.74 (ss_cold), 1.00 dB (tt), unmet | all four | B, trim16 |
 | trim16_mismatch | at most 0.5 dB | 0.10, 0.90, 1.10 dB, unmet | tt, 3 samples | B, trim16 |
-| calibration | at most 0.5 dB | CAL_ERROR | tt | B, calibrate |
-| calibration_power | at most 1 mW | CAL_POWER | tt | B, calibrate |
+| calibration | at most 0.5 dB | 1.00 dB (trim8 code 3, 0.13 dB; trim16 code 7, 1.00 dB), unmet | tt | B, calibrate |
+| calibration_power | at most 1 mW | 0.54 mW | tt | B, calibrate |
 | model and logic rows | | not built yet | | |
 
-The trim16 errors were read from the found codes and the loss table in the run logs, because the bench's check of BUSY's edges refused those runs (it allowed 1 ns, the bridges add 1.1 ns; it allows 2 ns now). Noise injected at det and tap in trim16 and calibrate is an estimate from .noise, since devices are silent in a transient.
+The trim16 and calibration errors and the calibration power were read from the found codes, the loss table and the mean supply current in the run logs, because the bench's check of BUSY's edges refused those runs (it allowed 1 ns, the bridges add 1.1 ns; it allows 2 ns now). Noise injected at det and tap in trim16 and calibrate is an estimate from .noise, since devices are silent in a transient.
 
 Rows still open, with their reasons, are in `signoff/pending`, which CI prints.
 

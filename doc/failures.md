@@ -35,7 +35,7 @@ found the entry says so, and the row it touches stands in `signoff/pending`.
 
 ## Logic and benches
 
-- **The 16 dB search kept every trial in the whole circuit.** With the logic in d_cosim, trim16 ended on code 7 at tt, ss_cold and two of three mismatch samples (0.74 to 1.10 dB off), and on the right code at ss_hot, ff_cold and one sample. The comparator decides with an offset inside the analog top that its own bench and the three-block decision run did not show. Not fixed; the trim16 rows stand in `signoff/pending`.
+- **The 16 dB search kept every trial in the whole circuit.** With the logic in d_cosim, trim16 ended on code 7 at tt, ss_cold and two of three mismatch samples (0.74 to 1.10 dB off), and on the right code at ss_hot, ff_cold and one sample. The full calibration at tt set the 8 dB bit to its nearest code (0.13 dB off) and again left the 16 dB bit on code 7 (1.00 dB off). The comparator decides with an offset inside the analog top that its own bench and the three-block decision run did not show. Not fixed; the trim16 rows stand in `signoff/pending`.
 - **d_cosim could not find the logic in a folder with capitals in its name.** ngspice lowers the case of `.model` strings, so the absolute path of the compiled logic failed in a CI clone under /tmp. The benches run ngspice from the run folder and name the logic by a relative path.
 - **The BUSY check refused every whole-circuit run.** It allowed 1 ns between the schedule and BUSY's edges, while the bridges and the logic add 1.1 ns. It allows 2 ns.
 - **The noise estimate had no operating point at ss_cold.** With the detector gates held, ngspice failed the operating point. The noise deck ties each held gate to its drain through 1 GOhm, which gives the bias that Wake sets.
