@@ -24,6 +24,13 @@ xd16b0 t16b0 g16b0 nc16b0 VDD VSS swdrv
 xd16b1 t16b1 g16b1 nc16b1 VDD VSS swdrv
 xd16b2 t16b2 g16b2 nc16b2 VDD VSS swdrv
 
+* PORT DC RETURNS
+* Every cell passes DC through its series arm, so these two hold the whole line at
+* 0 V and drain the bits' switching charge within a fraction of a clock when the
+* parent chip AC-couples the ports. They are part of the port match.
+xlin rfin VSS ind_q10 l=1.7n
+xlout rfout VSS ind_q10 l=1.7n
+
 * RF PATH
 * Cell order as in the architecture, inductors between the cells and at both ports.
 xl1 rfin n1 ind_q10 l=148.8p
