@@ -10,16 +10,18 @@ lassign [calbench::bit_values] reference bit8 bit16
 set nearest8 [measure::nearest_code $bit8 8.0]
 set nearest16 [measure::nearest_code $bit16 16.0]
 
-# NOISE AT DET AND TAP
+# NOISE AT THE LOAD NODES
 set noise [calbench::node_noise]
 
 # BOTH SEARCHES IN MODE 0
-lassign [calbench::calibrate 0 4 4 $noise] trim8 trim16 power decisions
+set result [calbench::transient calibrate_mode0 0 4 4 $noise]
+lassign [dict get $result codes] trim8 trim16
 set error8 [expr {abs([lindex $bit8 $trim8] - 8.0)}]
 set error16 [expr {abs([lindex $bit16 $trim16] - 16.0)}]
 
-puts "Noise injected at det and tap is an estimate from .noise, since devices are silent in a transient."
-puts "Decisions, MSB first: [join $decisions { }]"
+puts "Noise injected at the load nodes of detector and replica is an estimate from .noise, since devices are silent in a transient."
+puts "Decisions, MSB first: [join [dict get $result decisions] { }]"
+puts "held - det at each latch: [calbench::held_text $result]"
 puts "reference_loss_db = [format %.3f $reference]"
 puts "trim8_code = $trim8"
 puts "nearest8_code = $nearest8"
@@ -27,5 +29,5 @@ puts "trim16_code = $trim16"
 puts "nearest16_code = $nearest16"
 puts "bit8_db = [format %.4f [lindex $bit8 $trim8]]"
 puts "bit16_db = [format %.4f [lindex $bit16 $trim16]]"
-puts "power_mw = [format %.4f $power]"
+puts "power_mw = [format %.4f [dict get $result power_mw]]"
 puts "bit_error_db = [format %.4f [expr {max($error8, $error16)}]]"

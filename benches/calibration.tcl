@@ -1,4 +1,4 @@
-# Decks, runs and readings shared by the trim16 and calibrate command benches.
+# Decks, runs and readings shared by the trim16, calibrate and accuracy command benches.
 
 source [file join [file dirname [file normalize [info script]]] .. scripts measure.tcl]
 
@@ -9,12 +9,20 @@ namespace eval calbench {
     variable edge_ps 100
     variable rf_dbm 0.0
     variable rf_ghz 20.0
+    variable coupling 2p
     variable supply_step_mv 3.0
-    variable noise_hold_ns 4.0
+    variable noise_hold_ns {0.2 50.0}    ;# least and most hold time of the injected noise
+
+    # On the chain and detector the 2.5 ps cap sets every step at reltol 2e-3 and 1e-3
+    # alike, KLU saves under 1% because device evaluation takes 87% of the time, and gear
+    # damps the 20 GHz tone and reads the envelope 14% low at this step. The accuracy
+    # bench checks these settings against reltol 1e-4 and half the step.
     variable step_ps 2.5
     variable reltol 2e-3
+    variable method trap
     variable controls {att0 att1 att2 att3 att4 att5 t8a0 t8a1 t8a2 t8b0 t8b1 t8b2
-        t16a0 t16a1 t16a2 t16b0 t16b1 t16b2 cal_en wake nulling track range latch}
+        t16a0 t16a1 t16a2 t16b0 t16b1 t16b2 cal_en wake nulling hold range latch}
+    variable noise_nodes {xdut.xdet.load xdut.xdet.rload}
 }
 
 # SETTINGS FROM SIGNOFF
@@ -51,12 +59,14 @@ proc calbench::dut {} {
         ".include [file join $root spice ind_q10.spice]" \
         ".include [file join $root spice chain.spice]" \
         ".include [file join $root spice prephase_analog.spice]" \
-        "xdut rfin rfout att0 att1 att2 att3 att4 att5 t8a0 t8a1 t8a2 t8b0 t8b1 t8b2 t16a0 t16a1 t16a2 t16b0 t16b1 t16b2 cal_en wake nulling track range latch cmp det rep tap vdd 0 prephase_analog"]
+        "xdut rfin rfout att0 att1 att2 att3 att4 att5 t8a0 t8a1 t8a2 t8b0 t8b1 t8b2 t16a0 t16a1 t16a2 t16b0 t16b1 t16b2 cal_en wake nulling hold range latch cmp det rep tap vdd 0 prephase_analog"]
     return [join $lines \n]
 }
 
 # RUNNING NGSPICE
 
+# Every deck ends with 'rusage time', so its log carries ngspice's own CPU figure for
+# .ci/run to collect.
 proc calbench::run {name deck} {
     variable dir
     set path [file join $dir $name.sp]
@@ -119,7 +129,8 @@ proc calbench::levels {att t8a t8b t16a t16b} {
 }
 
 # Insertion loss at 20 GHz of each state, from the S-parameters of the whole analog top
-# with the calibration blocks idle, as in use.
+# with the calibration blocks idle, as in use. The parent's coupling capacitors are left
+# out, as in the sparam bench.
 proc calbench::losses {states} {
     variable controls
     variable rf_ghz
@@ -142,7 +153,7 @@ proc calbench::losses {states} {
             "destroy all"
         incr index
     }
-    lappend lines ".endc" ".end"
+    lappend lines "rusage time" ".endc" ".end"
     set text [run losses [join $lines \n]]
     set out {}
     for {set i 0} {$i < $index} {incr i} {
@@ -175,51 +186,118 @@ proc calbench::bit_values {} {
 
 # NOISE ESTIMATE
 
-# Rms noise of det and tap from .noise, and the resistance that each node shows, so a
-# seeded current can stand in for it in the transient. With wake low the detector gates
-# are held, so 1 GOhm from each gate to its drain gives the operating point of Wake.
-# Integration starts at 1 MHz: slower noise is common to the Null, Ref and Test samples
-# of one decision and cancels.
-proc calbench::node_noise {} {
+# Node that Wake ties a detector gate to: the other side of the switch in the detector
+# whose gate is wake. The noise deck bleeds the held gate to it, which gives the bias
+# that Wake leaves on the gate.
+proc calbench::wake_node {netlist gate} {
+    set inside 0
+    foreach line [split $netlist \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} continue
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[string tolower [lindex $words 1]] eq "detector"}]
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string match x* $first] && [llength $words] >= 5} {
+            lassign $words name drain control source
+            if {$control ne "wake"} continue
+            if {$drain eq $gate} { return $source }
+            if {$source eq $gate} { return $drain }
+        }
+    }
+    error "calbench: no wake switch on $gate in the detector"
+}
+
+# Deck for the noise of each node in noise_nodes from .noise, the low-frequency
+# resistance of the node, and its time constant from the corner of its impedance.
+# With wake low the detector gates are held, so 1 GOhm from each gate to its Wake node
+# gives the operating point of Wake. Integration starts at 1 MHz: slower noise is common
+# to the Null, Ref and Test samples of one decision and cancels.
+proc calbench::noise_deck {gate_node rgate_node} {
     variable controls
     variable vdd
-    set on {cal_en nulling track}
-    set lines [list "* prephase det and tap noise" ".option sparse" [dut]]
+    variable noise_nodes
+    set on {cal_en nulling att0 att1 att2 att3 att4}
+    set lines [list "* prephase detector load noise" ".option sparse" [dut]]
     foreach name $controls {
-        set level [expr {$name in $on ? $vdd : 0}]
-        if {$name eq "att5" || $name eq "att4" || $name eq "att3"} {
-            set level $vdd
-        }
-        lappend lines "v$name $name 0 dc $level"
+        lappend lines "v$name $name 0 dc [expr {$name in $on ? $vdd : 0}]"
     }
     lappend lines "vdd vdd 0 dc $vdd" \
         "vrf source 0 dc 0 ac 1" \
         "rrf source rfin 50" \
         "rload rfout 0 50" \
-        "rbleed_det xdut.xdet.gate det 1g" \
-        "rbleed_rep xdut.xdet.rgate rep 1g" \
-        "iprobe_det 0 det dc 0 ac 0" \
-        "iprobe_tap 0 tap dc 0 ac 0" \
-        ".control" \
-        "noise v(det) vrf dec 20 1e6 20e9" \
-        "setplot noise2" \
-        "echo det_noise = \$&onoise_total" \
-        "setplot const" \
-        "noise v(tap) vrf dec 20 1e6 20e9" \
-        "setplot noise4" \
-        "echo tap_noise = \$&onoise_total" \
-        "alter iprobe_det ac=1" \
-        "ac lin 1 1e6 1e6" \
-        "let det_ohm = vm(det)" \
-        "echo det_ohm = \$&det_ohm" \
-        "alter iprobe_det ac=0" \
-        "alter iprobe_tap ac=1" \
-        "ac lin 1 1e6 1e6" \
-        "let tap_ohm = vm(tap)" \
-        "echo tap_ohm = \$&tap_ohm" \
-        ".endc" ".end"
-    set text [run noise [join $lines \n]]
-    return [list [value $text det_noise] [value $text tap_noise] [value $text det_ohm] [value $text tap_ohm]]
+        "rbleed_gate xdut.xdet.gate xdut.xdet.$gate_node 1g" \
+        "rbleed_rgate xdut.xdet.rgate xdut.xdet.$rgate_node 1g"
+    set index 0
+    foreach node $noise_nodes {
+        lappend lines "iprobe$index 0 $node dc 0 ac 0"
+        incr index
+    }
+    lappend lines ".control"
+    set index 0
+    foreach node $noise_nodes {
+        # each noise run makes two plots, the spectrum and then the integral
+        lappend lines "noise v($node) vrf dec 20 1e6 20e9" \
+            "setplot noise[expr {2 * $index + 2}]" \
+            "echo noise_$index = \$&onoise_total" \
+            "setplot const"
+        incr index
+    }
+    set index 0
+    foreach node $noise_nodes {
+        lappend lines "alter iprobe$index ac=1" \
+            "ac dec 20 1e4 20e9" \
+            "let impedance = vm($node)" \
+            "meas ac ohm_$index find impedance at=1e4" \
+            "let corner_level = impedance * 0 + ohm_$index / sqrt(2)" \
+            "meas ac corner_$index when impedance=corner_level fall=1" \
+            "let tau = 1 / (2 * pi * corner_$index)" \
+            "echo tau_$index = \$&tau" \
+            "alter iprobe$index ac=0"
+        incr index
+    }
+    lappend lines "rusage time" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Rms noise, resistance and time constant of each node in noise_nodes, node by node.
+proc calbench::node_noise {} {
+    variable noise_nodes
+    set handle [open $::env(SIGNOFF_NETLIST) r]
+    set netlist [read $handle]
+    close $handle
+    set text [run noise [noise_deck [wake_node $netlist gate] [wake_node $netlist rgate]]]
+    set out {}
+    for {set index 0} {$index < [llength $noise_nodes]} {incr index} {
+        lappend out [list [value $text noise_$index] [value $text ohm_$index] [value $text tau_$index]]
+    }
+    return $out
+}
+
+# Hold time of the injected current: the node's time constant, within noise_hold_ns.
+proc calbench::noise_hold {tau_s} {
+    variable noise_hold_ns
+    lassign $noise_hold_ns least most
+    if {![string is double -strict $tau_s] || $tau_s <= 0.0} {
+        error "calbench: time constant '$tau_s' is not a positive number"
+    }
+    return [expr {min(max($tau_s * 1e9, $least), $most)}]
+}
+
+# Rms of a current held for hold_ns that gives a node of resistance ohm and time
+# constant tau_s the noise volts_rms. A held current has a low-frequency density of
+# 2 sigma^2 T, and a one-pole node 4 tau volts^2 / ohm^2, hence sqrt(2 tau / T).
+proc calbench::noise_current {volts_rms ohm tau_s hold_ns} {
+    foreach value [list $volts_rms $ohm $tau_s $hold_ns] {
+        if {![string is double -strict $value]} {
+            error "calbench: noise figure '$value' is not a number"
+        }
+    }
+    if {$volts_rms < 0.0 || $ohm <= 0.0 || $tau_s <= 0.0 || $hold_ns <= 0.0} {
+        error "calbench: noise figures $volts_rms V, $ohm Ohm, $tau_s s, $hold_ns ns out of range"
+    }
+    return [expr {$volts_rms / $ohm * sqrt(2.0 * $tau_s / ($hold_ns * 1e-9))}]
 }
 
 # Gaussian by Box and Muller from Tcl's seeded generator.
@@ -229,15 +307,15 @@ proc calbench::gauss {} {
     return [expr {sqrt(-2.0 * log($u)) * cos(2.0 * acos(-1.0) * $v)}]
 }
 
-# Stepwise current whose held values have the rms that gives sigma_v on the node.
-proc calbench::noise_pwl {sigma_a stop_ns} {
-    variable noise_hold_ns
+# Stepwise current whose held values have the rms sigma_a.
+proc calbench::noise_pwl {sigma_a stop_ns hold_ns} {
     set points "0 0"
     set level 0.0
-    for {set t $noise_hold_ns} {$t < $stop_ns} {set t [expr {$t + $noise_hold_ns}]} {
-        lappend points "[format %.3f [expr {$t - 0.05}]]n [format %.4e $level]"
+    set edge [expr {min(0.05, $hold_ns / 4.0)}]
+    for {set t $hold_ns} {$t < $stop_ns} {set t [expr {$t + $hold_ns}]} {
+        lappend points "[format %.3f [expr {$t - $edge}]]n [format %.4e $level]"
         set level [expr {$sigma_a * [gauss]}]
-        lappend points "[format %.3f [expr {$t + 0.05}]]n [format %.4e $level]"
+        lappend points "[format %.3f [expr {$t + $edge}]]n [format %.4e $level]"
     }
     return "pwl([join $points { }])"
 }
@@ -263,16 +341,17 @@ proc calbench::schedule {mode} {
             lappend steps [list ref $t]
             set t [expr {$t + 4 * $clock_ns}]
             lappend steps [list test $t]
-            set t [expr {$t + 2 * $clock_ns}]
+            set t [expr {$t + 3 * $clock_ns}]
         }
     }
     return [list $start $t $steps]
 }
 
-# Supply that dips a few millivolts 5 ns into every Test step, between the end of Ref
-# and the latch edge, as switch drivers and neighbouring channels do.
+# Supply that dips a few millivolts 5 ns into every Test step until the step ends,
+# across the latch edge, as switch drivers and neighbouring channels do.
 proc calbench::supply_pwl {steps stop_ns} {
     variable vdd
+    variable clock_ns
     variable supply_step_mv
     set low [expr {$vdd - $supply_step_mv * 1e-3}]
     set points "0 $vdd"
@@ -280,7 +359,7 @@ proc calbench::supply_pwl {steps stop_ns} {
         lassign $step name t
         if {$name ne "test"} continue
         set dip [expr {$t + 5.0}]
-        set back [expr {$t + 20.0}]
+        set back [expr {$t + 3 * $clock_ns - 0.5}]
         lappend points "${dip}n $vdd" "[expr {$dip + 0.5}]n $low" "${back}n $low" "[expr {$back + 0.5}]n $vdd"
     }
     lappend points "${stop_ns}n $vdd"
@@ -289,51 +368,83 @@ proc calbench::supply_pwl {steps stop_ns} {
 
 # TRANSIENT OF THE WHOLE CIRCUIT
 
-# Mode 0 or 1 from reset with the logic in d_cosim; returns the codes that it left and
-# the mean supply power while busy. The ports are DC-coupled: with 2 pF at each port the
-# switching charge of the bits holds the line off 0 V past the latch, and the held
-# detector gate turns that into hundreds of millivolts at det (linekick bench).
-proc calbench::calibrate {mode trim8_in trim16_in noise} {
-    variable root
-    variable dir
+# Deck of a transient from reset in mode 0 or 1 with the logic in d_cosim. noise holds
+# {volts_rms ohm tau_s} of each node in noise_nodes. Options: -decisions N stops after
+# the Nth latch (0 runs the whole calibration), -reltol and -step_ps override the solver
+# settings.
+proc calbench::transient_deck {mode trim8_in trim16_in noise vvp args} {
     variable vdd
     variable clock_ns
     variable reset_ns
     variable edge_ps
     variable rf_dbm
     variable rf_ghz
+    variable coupling
     variable step_ps
     variable reltol
-    variable controls
+    variable method
+    variable noise_nodes
 
+    set options [dict merge [dict create -decisions 0 -reltol $reltol -step_ps $step_ps] $args]
     lassign [schedule $mode] start end steps
-    set stop [expr {$end + 2 * $clock_ns}]
-    set vvp [file join $dir prephase_cal.vvp]
-    exec iverilog -g2012 -o $vvp [file join $root rtl prephase_cal.sv]
+    set tests {}
+    foreach step $steps {
+        lassign $step name t
+        if {$name eq "test"} {
+            lappend tests $t
+        }
+    }
+    set decisions [dict get $options -decisions]
+    if {![string is integer -strict $decisions] || $decisions < 0 || $decisions > [llength $tests]} {
+        error "calbench: -decisions $decisions, the run has [llength $tests]"
+    }
+    if {$decisions == 0} {
+        set decisions [llength $tests]
+        set stop [expr {$end + 2 * $clock_ns}]
+    } else {
+        set stop [expr {[lindex $tests [expr {$decisions - 1}]] + 3 * $clock_ns + 1.0}]
+    }
+    if {[llength $noise] != [llength $noise_nodes]} {
+        error "calbench: noise figures for [llength $noise] nodes, expected [llength $noise_nodes]"
+    }
 
-    lassign $noise det_sigma tap_sigma det_ohm tap_ohm
     set amplitude [expr {2.0 * sqrt(2.0 * 50.0 * 1e-3 * pow(10.0, $rf_dbm / 10.0))}]
     set half [expr {$clock_ns / 2.0}]
     set edge ${edge_ps}p
+    set step [dict get $options -step_ps]
 
-    # Trapezoidal steps at reltol 2e-3 take a fifth of the time points of the default
-    # gear at 1e-4 on this circuit, which keeps the mode 0 run under an hour.
     set lines [list "* prephase power-up calibration, mode $mode" [dut] \
-        ".option reltol=$reltol method=trap"]
+        ".option reltol=[dict get $options -reltol] method=$method"]
+
+    # SOURCES
+    # The 2 pF at each port is the parent chip's coupling capacitor, outside the IP.
     lappend lines \
         "vdd supply 0 [supply_pwl $steps $stop]" \
         "rsupply supply vdd 0.5" \
         "vrf source 0 dc 0 sin(0 $amplitude ${rf_ghz}e9)" \
-        "rsource source rfin 50" \
-        "rload rfout 0 50" \
+        "rsource source rfin_pad 50" \
+        "cin rfin_pad rfin $coupling" \
+        "cout rfout rfout_pad $coupling" \
+        "rload rfout_pad 0 50" \
         "vclk clk 0 pulse(0 $vdd ${half}n $edge $edge [expr {$half - $edge_ps * 1e-3}]n ${clock_ns}n)" \
         "vrst rst_n 0 pwl(0 0 ${reset_ns}n 0 [expr {$reset_ns + $edge_ps * 1e-3}]n $vdd)" \
         "vlow low 0 dc 0" \
-        "vhigh high 0 dc $vdd" \
-        "idet 0 det [noise_pwl [expr {$det_sigma / $det_ohm}] $stop]" \
-        "itap 0 tap [noise_pwl [expr {$tap_sigma / $tap_ohm}] $stop]"
+        "vhigh high 0 dc $vdd"
 
-    # logic inputs: clk rst_n mode[1:0] att[5:0] trim8_in[2:0] trim16_in[2:0] cmp
+    # DETECTOR NOISE
+    # Devices are silent in a transient, so seeded currents at the load nodes of the
+    # detector and the replica stand in for their noise. This is an estimate from .noise.
+    set index 0
+    foreach node $noise_nodes figures $noise {
+        lassign $figures volts ohm tau
+        set hold [noise_hold $tau]
+        set sigma [noise_current $volts $ohm $tau $hold]
+        lappend lines "inoise$index 0 $node [noise_pwl $sigma $stop $hold]"
+        incr index
+    }
+
+    # LOGIC
+    # inputs: clk rst_n mode[1:0] att[5:0] trim8_in[2:0] trim16_in[2:0] cmp
     set inputs [list clk rst_n [expr {$mode & 2 ? "high" : "low"}] [expr {$mode & 1 ? "high" : "low"}]]
     lappend inputs low low low low low low
     foreach code [list $trim8_in $trim16_in] {
@@ -342,71 +453,138 @@ proc calbench::calibrate {mode trim8_in trim16_in noise} {
         }
     }
     lappend inputs cmp
-    set analog_in {}
     set digital_in {}
-    set index 0
-    foreach net $inputs {
-        lappend analog_in $net
+    for {set index 0} {$index < [llength $inputs]} {incr index} {
         lappend digital_in d_in$index
-        incr index
     }
 
-    # logic outputs in declaration order
+    # outputs in declaration order
     set outputs {busy trim8_2 trim8_1 trim8_0 trim16_2 trim16_1 trim16_0
         att5 att4 att3 att2 att1 att0 t8a2 t8a1 t8a0 t8b2 t8b1 t8b0
-        t16a2 t16a1 t16a0 t16b2 t16b1 t16b0 cal_en wake nulling track range latch}
+        t16a2 t16a1 t16a0 t16b2 t16b1 t16b0 cal_en wake nulling hold range latch}
     set digital_out [lmap net $outputs {set net d_$net}]
 
     set threshold [expr {$vdd / 2.0}]
     lappend lines \
-        "ain \[[join $analog_in]\] \[[join $digital_in]\] adc" \
+        "ain \[[join $inputs]\] \[[join $digital_in]\] adc" \
         ".model adc adc_bridge(in_low=$threshold in_high=$threshold rise_delay=10p fall_delay=10p)" \
         "alogic \[[join $digital_in]\] \[[join $digital_out]\] logic" \
         ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"[file tail $vvp]\"\]" \
         "aout \[[join $digital_out]\] \[[join $outputs]\] dac" \
         ".model dac dac_bridge(out_low=0 out_high=$vdd t_rise=$edge t_fall=$edge)"
 
+    # MEASUREMENTS
     set sample [expr {$stop - 1.0}]
     lappend lines ".control" \
-        "save v(busy) v(trim8_2) v(trim8_1) v(trim8_0) v(trim16_2) v(trim16_1) v(trim16_0) v(latch) v(cmp) v(det) v(tap) i(vdd)" \
-        "tran ${step_ps}p ${stop}n 0 ${step_ps}p" \
-        "meas tran busy_start when v(busy)=$threshold rise=1" \
-        "meas tran busy_end when v(busy)=$threshold fall=1" \
-        "meas tran supply_a avg i(vdd) from=${start}n to=${end}n"
-    foreach net {trim8_2 trim8_1 trim8_0 trim16_2 trim16_1 trim16_0} {
-        lappend lines "meas tran level_$net find v($net) at=${sample}n"
+        "save v(busy) v(trim8_2) v(trim8_1) v(trim8_0) v(trim16_2) v(trim16_1) v(trim16_0) v(latch) v(cmp) v(det) v(xdut.xcmp.held) i(vdd)" \
+        "tran ${step}p ${stop}n 0 ${step}p" \
+        "rusage time" \
+        "meas tran busy_start when v(busy)=$threshold rise=1"
+    if {$decisions == [llength $tests]} {
+        lappend lines "meas tran busy_end when v(busy)=$threshold fall=1" \
+            "meas tran supply_a avg i(vdd) from=${start}n to=${end}n"
+        foreach net {trim8_2 trim8_1 trim8_0 trim16_2 trim16_1 trim16_0} {
+            lappend lines "meas tran level_$net find v($net) at=${sample}n"
+        }
     }
-    set decision 0
-    foreach step $steps {
-        lassign $step name t
-        if {$name ne "test"} continue
-        set read [expr {$t + 2 * $clock_ns - 1.0}]
-        lappend lines "meas tran cmp_$decision find v(cmp) at=${read}n"
-        incr decision
+    # The input difference is averaged over the nanosecond before each latch edge, 20 RF
+    # periods, so the 40 GHz ripple on det, whose phase at the edge moves with the time
+    # step, drops out. cmp is read where the logic reads it, at the start of the clock
+    # edge that ends Test.
+    lappend lines "let held_diff = v(xdut.xcmp.held) - v(det)"
+    for {set index 0} {$index < $decisions} {incr index} {
+        set read [expr {[lindex $tests $index] + 3 * $clock_ns}]
+        lappend lines \
+            "meas tran latch_$index when v(latch)=$threshold rise=[expr {$index + 1}]" \
+            "let window_$index = latch_$index - 1e-9" \
+            "meas tran held_$index avg held_diff from=window_$index to=latch_$index" \
+            "meas tran cmp_$index find v(cmp) at=${read}n"
     }
     lappend lines ".endc" ".end"
+    return [dict create deck [join $lines \n] start $start end $end stop $stop decisions $decisions]
+}
 
-    set text [run calibrate_mode$mode [join $lines \n]]
+# Runs the transient and reads it: codes left by the logic and mean supply power (full
+# runs only), then each decision, its latch time and the preamplifier's input difference
+# v(held) - v(det) just before the latch edge.
+proc calbench::transient {name mode trim8_in trim16_in noise args} {
+    variable root
+    variable dir
+    variable vdd
 
+    set vvp [file join $dir prephase_cal.vvp]
+    exec iverilog -g2012 -o $vvp [file join $root rtl prephase_cal.sv]
+    set built [transient_deck $mode $trim8_in $trim16_in $noise $vvp {*}$args]
+    set text [run $name [dict get $built deck]]
+
+    set threshold [expr {$vdd / 2.0}]
+    set start [dict get $built start]
+    set end [dict get $built end]
+    set result [dict create]
     set busy_start [expr {[value $text busy_start] * 1e9}]
-    set busy_end [expr {[value $text busy_end] * 1e9}]
     # The bridges and the logic add about 1.1 ns to BUSY's edges
-    if {abs($busy_start - $start) > 2.0 || abs($busy_end - $end) > 2.0} {
-        error "calbench: busy ran from $busy_start to $busy_end ns, expected $start to $end"
+    if {abs($busy_start - $start) > 2.0} {
+        error "calbench: busy rose at $busy_start ns, expected $start ns"
     }
-    set codes {}
-    foreach prefix {trim8 trim16} {
-        set code 0
-        foreach bit {2 1 0} {
-            set level [value $text level_${prefix}_$bit]
-            set code [expr {$code * 2 + ($level > $threshold)}]
+    if {[dict get $built stop] > $end} {
+        set busy_end [expr {[value $text busy_end] * 1e9}]
+        if {abs($busy_end - $end) > 2.0} {
+            error "calbench: busy ran from $busy_start to $busy_end ns, expected $start to $end"
         }
-        lappend codes $code
+        set codes {}
+        foreach prefix {trim8 trim16} {
+            set code 0
+            foreach bit {2 1 0} {
+                set level [value $text level_${prefix}_$bit]
+                set code [expr {$code * 2 + ($level > $threshold)}]
+            }
+            lappend codes $code
+        }
+        dict set result codes $codes
+        dict set result power_mw [expr {-[value $text supply_a] * $vdd * 1e3}]
     }
     set decisions {}
-    for {set i 0} {$i < $decision} {incr i} {
+    set latches {}
+    set held {}
+    for {set i 0} {$i < [dict get $built decisions]} {incr i} {
         lappend decisions [expr {[value $text cmp_$i] > $threshold}]
+        lappend latches [expr {[value $text latch_$i] * 1e9}]
+        lappend held [value $text held_$i]
     }
-    set power_mw [expr {-[value $text supply_a] * $vdd * 1e3}]
-    return [list {*}$codes $power_mw $decisions]
+    if {[dict exists $result codes]} {
+        set searched [lrange [dict get $result codes] [expr {$mode == 0 ? 0 : 1}] end]
+        if {[decided_codes $decisions] ne $searched} {
+            error "calbench: the logic kept codes $searched, the decisions read give [decided_codes $decisions]"
+        }
+    }
+    dict set result decisions $decisions
+    dict set result latch_ns $latches
+    dict set result held_v $held
+    return $result
+}
+
+# Code of each search from its three decisions, MSB first: a trial bit stays where cmp was high.
+proc calbench::decided_codes {decisions} {
+    if {[llength $decisions] % 3 != 0} {
+        error "calbench: [llength $decisions] decisions do not make whole searches"
+    }
+    set codes {}
+    foreach {msb middle lsb} $decisions {
+        foreach bit [list $msb $middle $lsb] {
+            if {$bit ne "0" && $bit ne "1"} {
+                error "calbench: decision '$bit' is not 0 or 1"
+            }
+        }
+        lappend codes [expr {4 * $msb + 2 * $middle + $lsb}]
+    }
+    return $codes
+}
+
+# Held difference at each latch in uV, for the log.
+proc calbench::held_text {result} {
+    set out {}
+    foreach t [dict get $result latch_ns] volts [dict get $result held_v] {
+        lappend out "[format %.1f $t] ns [format %.1f [expr {$volts * 1e6}]] uV"
+    }
+    return [join $out ", "]
 }

@@ -20,7 +20,7 @@ module prephase_cal (
     output logic       cal_en,
     output logic       wake,
     output logic       nulling,    // null in the analog top, a keyword here
-    output logic       track,
+    output logic       hold,
     output logic       range,
     output logic       latch
 );
@@ -35,74 +35,78 @@ module prephase_cal (
     logic [2:0] sar;
     logic       search16;
     logic       started;
-    logic       latch_armed;
-    logic       null_released;
+
+    step_t      step_next;
+    logic [1:0] count_next;
+    logic [1:0] bit_index_next;
+    logic [2:0] sar_next;
+    logic       search16_next;
+    logic       busy_next;
+    logic [2:0] trim8_next;
+    logic [2:0] trim16_next;
 
     logic [2:0] trial;
-    logic [2:0] trial_low;
     logic       last_clock;
-    logic       testing;
+    logic       testing_next;
 
-    assign trial     = sar | (3'b001 << bit_index);
-    assign trial_low = trial - 3'd1;
-    assign testing   = busy && step == TEST;
+    logic [5:0] att_cal;
+    logic       clamp;         // Wake and Null
+    logic       testing;       // Test
+    logic       released;      // 25 ns into Null to 5 ns into Ref
+    logic       window;        // 25 to 35 ns into Null, 35 ns into Ref to 5 ns into Test
+    logic       strobe;        // 25 ns into Test to 5 ns into the next step
 
-    // Wake, Null and Ref last four clocks and Test two. The tap sees about 5 kOhm
-    // into its 1.2 pF hold, so it needs four clocks to settle within 0.7%.
-    assign last_clock = step == TEST ? count == 2'd1 : count == 2'd3;
+    assign trial      = sar | (3'b001 << bit_index);
+    assign last_clock = step == TEST ? count == 2'd2 : count == 2'd3;
 
-    // SEQUENCE
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            busy      <= 1'b0;
-            started   <= 1'b0;
-            search16  <= 1'b0;
-            step      <= WAKE;
-            count     <= 2'd0;
-            bit_index <= 2'd2;
-            sar       <= 3'd0;
-            trim8     <= POWER_UP_CODE;
-            trim16    <= POWER_UP_CODE;
-        end else if (!started) begin
-            started <= 1'b1;
+    // NEXT STATE
+    always_comb begin
+        step_next      = step;
+        count_next     = count;
+        bit_index_next = bit_index;
+        sar_next       = sar;
+        search16_next  = search16;
+        busy_next      = busy;
+        trim8_next     = trim8;
+        trim16_next    = trim16;
+
+        if (!started) begin
             case (mode)
-                2'd0: begin
-                    busy <= 1'b1;
-                end
+                2'd0: busy_next = 1'b1;
                 2'd1: begin
-                    busy     <= 1'b1;
-                    search16 <= 1'b1;
-                    trim8    <= trim8_in;
+                    busy_next     = 1'b1;
+                    search16_next = 1'b1;
+                    trim8_next    = trim8_in;
                 end
                 default: begin
-                    trim8  <= trim8_in;
-                    trim16 <= trim16_in;
+                    trim8_next  = trim8_in;
+                    trim16_next = trim16_in;
                 end
             endcase
         end else if (busy) begin
-            count <= last_clock ? 2'd0 : count + 2'd1;
+            count_next = last_clock ? 2'd0 : count + 2'd1;
             if (last_clock) begin
                 case (step)
-                    WAKE:      step <= NULL_STEP;
-                    NULL_STEP: step <= REF;
-                    REF:       step <= TEST;
+                    WAKE:      step_next = NULL_STEP;
+                    NULL_STEP: step_next = REF;
+                    REF:       step_next = TEST;
                     TEST: begin
                         // Arm b sits one code low, so keeping on cmp rounds to the nearest code
-                        sar <= cmp ? trial : sar;
+                        if (cmp) sar_next = trial;
                         if (bit_index != 2'd0) begin
-                            bit_index <= bit_index - 2'd1;
-                            step      <= NULL_STEP;
+                            bit_index_next = bit_index - 2'd1;
+                            step_next      = NULL_STEP;
                         end else begin
                             if (search16) begin
-                                trim16 <= cmp ? trial : sar;
-                                busy   <= 1'b0;
+                                trim16_next = cmp ? trial : sar;
+                                busy_next   = 1'b0;
                             end else begin
-                                trim8    <= cmp ? trial : sar;
-                                search16 <= 1'b1;
+                                trim8_next    = cmp ? trial : sar;
+                                search16_next = 1'b1;
                             end
-                            sar       <= 3'd0;
-                            bit_index <= 2'd2;
-                            step      <= WAKE;
+                            sar_next       = 3'd0;
+                            bit_index_next = 2'd2;
+                            step_next      = WAKE;
                         end
                     end
                 endcase
@@ -110,46 +114,83 @@ module prephase_cal (
         end
     end
 
-    // NULL RELEASE
-    // Null ends at the falling edge in the last Null clock, so the comparator takes its
-    // null sample before the Ref state reaches RFOUT through the switch gate delays.
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) null_released <= 1'b0;
-        else        null_released <= busy && step == NULL_STEP && last_clock;
+    assign testing_next = busy_next && step_next == TEST;
+
+    // RISING EDGE
+    // Every control is registered from the next state, so it changes at the clock edge
+    // that starts its step and never glitches on the way.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            started   <= 1'b0;
+            busy      <= 1'b0;
+            search16  <= 1'b0;
+            step      <= WAKE;
+            count     <= 2'd0;
+            bit_index <= 2'd2;
+            sar       <= 3'd0;
+            trim8     <= POWER_UP_CODE;
+            trim16    <= POWER_UP_CODE;
+            trim8a    <= POWER_UP_CODE;
+            trim8b    <= POWER_UP_CODE;
+            trim16a   <= POWER_UP_CODE;
+            trim16b   <= POWER_UP_CODE;
+            att_cal   <= 6'd0;
+            wake      <= 1'b0;
+            range     <= 1'b0;
+            clamp     <= 1'b0;
+            testing   <= 1'b0;
+        end else begin
+            started   <= 1'b1;
+            busy      <= busy_next;
+            search16  <= search16_next;
+            step      <= step_next;
+            count     <= count_next;
+            bit_index <= bit_index_next;
+            sar       <= sar_next;
+            trim8     <= trim8_next;
+            trim16    <= trim16_next;
+
+            trim8a  <= testing_next && !search16_next ? trial         : trim8_next;
+            trim8b  <= testing_next && !search16_next ? trial - 3'd1  : trim8_next;
+            trim16a <= testing_next &&  search16_next ? trial         : trim16_next;
+            trim16b <= testing_next &&  search16_next ? trial - 3'd1  : trim16_next;
+
+            case (step_next)
+                REF:     att_cal <= search16_next ? 6'd31 : 6'd15;
+                TEST:    att_cal <= search16_next ? 6'd32 : 6'd16;
+                default: att_cal <= 6'd63;
+            endcase
+
+            wake    <= busy_next && step_next == WAKE;
+            range   <= busy_next && !search16_next;
+            clamp   <= busy_next && (step_next == WAKE || step_next == NULL_STEP);
+            testing <= testing_next;
+        end
     end
 
-    // LATCH STROBE
-    // Rises at the falling edge in the second Test clock and falls at the rising
-    // edge where cmp is read, so the comparator sees 15 ns of settled Test state.
+    // FALLING EDGE
     always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) latch_armed <= 1'b0;
-        else        latch_armed <= testing && count == 2'd1;
+        if (!rst_n) begin
+            released <= 1'b0;
+            window   <= 1'b0;
+            strobe   <= 1'b0;
+        end else begin
+            released <= busy && step == NULL_STEP && count[1];
+            window   <= busy && (step == NULL_STEP && count == 2'd2 || step == REF && count == 2'd3);
+            strobe   <= busy && step == TEST && count == 2'd2;
+        end
     end
-
-    assign latch = latch_armed && testing && count == 2'd1;
 
     // CONTROLS
+    // nulling, hold and latch change at both clock edges. Each is one gate on a
+    // rising-edge and a falling-edge flip-flop, whose outputs never change within half a
+    // clock of each other, so the gate cannot glitch.
     assign cal_en  = busy;
-    assign wake    = busy && step == WAKE;
-    assign nulling = busy && (step == WAKE || step == NULL_STEP) && !null_released;
-    assign track   = busy && step != TEST;
-    assign range   = busy && !search16;
+    assign nulling = clamp && !released;
+    assign hold    = window || testing;
+    assign latch   = strobe && testing;
 
     // ATT drives att_q without the clock once calibration is over, so CLK may stop
-    always_comb begin
-        if (!busy)
-            att_q = att;
-        else if (step == WAKE || step == NULL_STEP)
-            att_q = 6'd63;
-        else if (step == REF)
-            att_q = search16 ? 6'd31 : 6'd15;
-        else
-            att_q = search16 ? 6'd32 : 6'd16;
-    end
-
-    assign trim8a  = testing && !search16 ? trial     : trim8;
-    assign trim8b  = testing && !search16 ? trial_low : trim8;
-    assign trim16a = testing &&  search16 ? trial     : trim16;
-    assign trim16b = testing &&  search16 ? trial_low : trim16;
+    assign att_q = busy ? att_cal : att;
 
 endmodule

@@ -12,5 +12,19 @@ if {[catch {exec iverilog -g2012 -Wall -o build/tests/tb_prephase_cal.vvp rtl/pr
             incr cases
         }
     }
-    same logic_bench_ran {expr {$cases >= 20 && [string match "*failures = *" $output]}} 1
+    same logic_bench_ran {expr {$cases >= 40 && [regexp {(?n)^failures = 0$} $output]}} 1
 }
+
+# SIZE
+# Generic cells after yosys synth, against the architecture's 250
+proc logic_cells {} {
+    set log [exec yosys -q -p "read_slang rtl/prephase_cal.sv; synth -top prephase_cal; tee -o build/tests/prephase_cal_stat.txt stat" 2>@1]
+    set handle [open build/tests/prephase_cal_stat.txt r]
+    set text [read $handle]
+    close $handle
+    if {![regexp {(?n)^\s*([0-9]+)\s+cells\s*$} $text -> cells]} {
+        error "no cell count in the yosys statistics"
+    }
+    return $cells
+}
+same logic_under_250_cells {expr {[logic_cells] < 250}} 1

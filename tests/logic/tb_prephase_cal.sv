@@ -3,15 +3,18 @@
 
 module tb_prephase_cal;
 
+    localparam real CLOCK_NS = 10.0;
+    localparam int  SEARCH_CLOCKS = 37;
+
     logic       clk = 1'b0;
     logic       clock_on = 1'b1;
-    logic       rst_n = 1'b0;
+    logic       rst_n = 1'b1;
     logic [1:0] mode = 2'd0;
     logic [5:0] att = 6'd0;
     logic [2:0] trim8_in = 3'd0;
     logic [2:0] trim16_in = 3'd0;
-    logic       cmp;
-    logic       busy, cal_en, wake, nulling, track, range, latch;
+    logic       cmp = 1'b0;
+    logic       busy, cal_en, wake, nulling, hold, range, latch;
     logic [2:0] trim8, trim16, trim8a, trim8b, trim16a, trim16b;
     logic [5:0] att_q;
 
@@ -21,31 +24,124 @@ module tb_prephase_cal;
     int failures = 0;
     int latches = 0;
     int busy_clocks = 0;
+    int state_errors = 0;
+    int read_errors = 0;
+    real busy_start = -1.0;
 
     prephase_cal dut (.*);
 
     always #5 if (clock_on) clk = ~clk;
 
-    // Judged state: arm a at its code, arm b one lower, so half a code below arm a
-    real judged;
-    always @* begin
-        if (att_q == 6'd16)      judged = (real'(trim8a) + real'(trim8b)) / 2.0;
-        else if (att_q == 6'd32) judged = (real'(trim16a) + real'(trim16b)) / 2.0;
-        else                     judged = 0.0;
-        cmp = att_q == 6'd16 ? judged < exact8 : att_q == 6'd32 ? judged < exact16 : 1'b0;
+    // COMPARATOR
+    // The decision is taken at the latch's rising edge and held by the SR latch, so a
+    // logic that read cmp at another time would see the previous decision.
+    always @(posedge latch) begin
+        latches++;
+        if (att_q == 6'd16)      cmp <= (real'(trim8a) + real'(trim8b)) / 2.0 < exact8;
+        else if (att_q == 6'd32) cmp <= (real'(trim16a) + real'(trim16b)) / 2.0 < exact16;
+        else                     cmp <= 1'bx;
     end
 
-    always @(posedge latch) latches++;
+    // CONTROL EDGES
+    string events[$];
+    string expected[$];
+    bit    recording = 1'b0;
 
-    // Null must end half a clock before att_q leaves the null state
-    int early_nulls = 0;
-    int late_nulls = 0;
-    always @(negedge nulling) begin
+    task automatic note(input string name, input logic level);
+        if (recording) events.push_back($sformatf("%s %s %0.3f", name, level ? "rise" : "fall", $realtime));
+    endtask
+
+    always @(hold)    note("hold", hold);
+    always @(nulling) note("nulling", nulling);
+    always @(latch)   note("latch", latch);
+    always @(wake)    note("wake", wake);
+    always @(range)   note("range", range);
+    always @(busy)    note("busy", busy);
+
+    always @(posedge busy) if (recording) busy_start = $realtime;
+
+    task automatic expect_edge(input string name, input bit rising, input real t);
+        expected.push_back($sformatf("%s %s %0.3f", name, rising ? "rise" : "fall", t));
+    endtask
+
+    // Null, Ref and Test of each decision from its Null start, as the comparator needs them
+    task automatic expect_search(input real start);
+        real null_start;
+        expect_edge("wake", 1, start);
+        expect_edge("wake", 0, start + 40.0);
+        expect_edge("nulling", 1, start);
+        for (int decision = 0; decision < 3; decision++) begin
+            null_start = start + 40.0 + 110.0 * decision;
+            if (decision > 0) expect_edge("nulling", 1, null_start);
+            expect_edge("nulling", 0, null_start + 25.0);
+            expect_edge("hold", 1, null_start + 25.0);
+            expect_edge("hold", 0, null_start + 35.0);
+            expect_edge("hold", 1, null_start + 75.0);
+            expect_edge("latch", 1, null_start + 105.0);
+            expect_edge("latch", 0, null_start + 110.0);
+            expect_edge("hold", 0, null_start + 110.0);
+        end
+    endtask
+
+    task automatic expect_calibration(input logic [1:0] run_mode, input real start);
+        real search = SEARCH_CLOCKS * CLOCK_NS;
+        expected.delete();
+        if (run_mode > 2'd1) return;
+        expect_edge("busy", 1, start);
+        expect_search(start);
+        if (run_mode == 2'd0) begin
+            expect_edge("range", 1, start);
+            expect_edge("range", 0, start + search);
+            expect_search(start + search);
+            expect_edge("busy", 0, start + 2.0 * search);
+        end else begin
+            expect_edge("busy", 0, start + search);
+        end
+    endtask
+
+    // Every expected edge must be seen once at its time, and no other
+    task automatic compare_edges(input string name);
+        int missing = 0;
+        int found;
+        foreach (expected[i]) begin
+            found = -1;
+            foreach (events[j]) if (found < 0 && events[j] == expected[i]) found = j;
+            if (found < 0) begin
+                missing++;
+                if (missing <= 3) $display("  expected %s, not seen", expected[i]);
+            end else begin
+                events.delete(found);
+            end
+        end
+        foreach (events[j]) if (j < 3) $display("  unexpected %s", events[j]);
+        check(name, missing == 0 && events.size() == 0 && expected.size() > 0);
+    endtask
+
+    // STATE OF EACH CLOCK
+    // att_q and the Pi arms 1 ns after each rising edge, from the clock's place in the search
+    always @(posedge clk) begin
+        if (busy) busy_clocks++;
         #1;
-        if (busy && att_q == 6'd63 && !clk) early_nulls++;
-        else if (busy) late_nulls++;
+        if (busy && busy_start >= 0.0) check_state(int'(($realtime - 1.0 - busy_start) / CLOCK_NS));
     end
-    always @(posedge clk) if (busy) busy_clocks++;
+
+    task automatic check_state(input int clock);
+        int  place = clock % SEARCH_CLOCKS;
+        bit  coarse = mode == 2'd0 && clock < SEARCH_CLOCKS;
+        int  phase = (place - 4) % 11;
+        bit  test = place >= 4 && phase >= 8;
+        logic [5:0] want;
+        if (place < 4 || phase < 4) want = 6'd63;
+        else if (phase < 8)         want = coarse ? 6'd15 : 6'd31;
+        else                        want = coarse ? 6'd16 : 6'd32;
+        if (att_q !== want || cal_en !== 1'b1 || range !== coarse) state_errors++;
+        if (test && coarse)
+            begin if (trim8a == 3'd0 || trim8a - trim8b != 3'd1 || trim16a != trim16 || trim16b != trim16) state_errors++; end
+        else if (test)
+            begin if (trim16a == 3'd0 || trim16a - trim16b != 3'd1 || trim8a != trim8 || trim8b != trim8) state_errors++; end
+        else if (trim8a != trim8 || trim8b != trim8 || trim16a != trim16 || trim16b != trim16)
+            state_errors++;
+    endtask
 
     task automatic check(input string name, input bit ok);
         if (ok) $display("PASS %s", name);
@@ -55,48 +151,68 @@ module tb_prephase_cal;
         end
     endtask
 
+    // RUNS
     task automatic calibrate(input logic [1:0] new_mode);
-        clock_on = 1'b1;
-        mode = new_mode;
         rst_n = 1'b0;
+        mode = new_mode;
+        clock_on = 1'b1;
+        #7;
+        check($sformatf("mode %0d outputs known in reset", new_mode),
+              !$isunknown({busy, trim8, trim16, att_q, trim8a, trim8b, trim16a, trim16b,
+                           cal_en, wake, nulling, hold, range, latch}));
         latches = 0;
         busy_clocks = 0;
-        early_nulls = 0;
-        late_nulls = 0;
-        #23 rst_n = 1'b1;
+        state_errors = 0;
+        busy_start = -1.0;
+        events.delete();
+        recording = 1'b1;
+        @(negedge clk) #3 rst_n = 1'b1;
         repeat (3) @(posedge clk);
         wait (!busy);
         @(negedge clk);
         clock_on = 1'b0;
         #50;
+        recording = 1'b0;
     endtask
 
     task automatic passes_att(input string name);
-        att = 6'd0;
-        #5 check({name, " att 0 without clock"}, att_q == 6'd0);
-        att = 6'd32;
-        #5 check({name, " att 32 without clock"}, att_q == 6'd32);
-        att = 6'd45;
-        #5 check({name, " att 45 without clock"}, att_q == 6'd45);
-        check({name, " controls idle"}, !cal_en && !wake && !nulling && !track && !range && !latch);
+        logic [5:0] words [4] = '{6'd0, 6'd32, 6'd45, 6'd63};
+        int wrong = 0;
+        foreach (words[i]) begin
+            att = words[i];
+            #1 if (att_q !== words[i]) wrong++;
+        end
+        check({name, " att drives att_q with CLK stopped"}, wrong == 0 && clk == 1'b0);
+        check({name, " controls idle"}, !cal_en && !wake && !nulling && !hold && !range && !latch && !busy);
+        check({name, " arms agree with the codes in use"},
+              trim8a == trim8 && trim8b == trim8 && trim16a == trim16 && trim16b == trim16);
+    endtask
+
+    task automatic full_run(input string name, input logic [1:0] run_mode);
+        calibrate(run_mode);
+        expect_calibration(run_mode, busy_start);
+        compare_edges({name, " control edges on the clock at every decision"});
+        check({name, " att_q and arms at every clock"}, state_errors == 0 && busy_clocks > 0);
+        check({name, " busy starts at the first rising edge after reset"},
+              busy_start > 0.0 && (int'(busy_start) % 10) == 5);
     endtask
 
     initial begin
+        #2;
+
         // MODE 0: both searches, rounding to the nearest code
         exact8 = 2.6;
         exact16 = 5.3;
-        calibrate(2'd0);
+        full_run("mode 0", 2'd0);
         check("mode 0 trim8 rounds 2.6 up to 3", trim8 == 3'd3);
         check("mode 0 trim16 rounds 5.3 down to 5", trim16 == 3'd5);
         check("mode 0 six decisions", latches == 6);
-        check("mode 0 null ends half a clock before Ref", early_nulls == 6 && late_nulls == 0);
-        check("mode 0 lasts 68 clocks", busy_clocks == 68);
-        check("mode 0 arms agree after calibration", trim8a == trim8 && trim8b == trim8 && trim16a == trim16 && trim16b == trim16);
+        check("mode 0 lasts 74 clocks", busy_clocks == 74);
         passes_att("mode 0");
 
         exact8 = 6.9;
         exact16 = 0.6;
-        calibrate(2'd0);
+        full_run("mode 0 far codes", 2'd0);
         check("mode 0 trim8 reaches 7", trim8 == 3'd7);
         check("mode 0 trim16 rounds 0.6 to 1", trim16 == 3'd1);
 
@@ -106,22 +222,44 @@ module tb_prephase_cal;
         check("mode 0 trim8 reaches 0", trim8 == 3'd0);
         check("mode 0 trim16 reaches 7", trim16 == 3'd7);
 
+        // ROUNDING EITHER SIDE OF A CODE BOUNDARY
+        exact8 = 2.45;
+        exact16 = 4.55;
+        calibrate(2'd0);
+        check("mode 0 trim8 2.45 just under the 2 to 3 boundary gives 2", trim8 == 3'd2);
+        check("mode 0 trim16 4.55 just over the 4 to 5 boundary gives 5", trim16 == 3'd5);
+
+        exact8 = 2.55;
+        exact16 = 4.45;
+        calibrate(2'd0);
+        check("mode 0 trim8 2.55 just over the 2 to 3 boundary gives 3", trim8 == 3'd3);
+        check("mode 0 trim16 4.45 just under the 4 to 5 boundary gives 4", trim16 == 3'd4);
+
         // MODE 1: trim8 preset, 16 dB search alone
         trim8_in = 3'd6;
         exact16 = 3.4;
-        calibrate(2'd1);
+        full_run("mode 1", 2'd1);
         check("mode 1 keeps trim8 preset", trim8 == 3'd6);
         check("mode 1 trim16 rounds 3.4 to 3", trim16 == 3'd3);
         check("mode 1 three decisions", latches == 3);
-        check("mode 1 lasts 34 clocks", busy_clocks == 34);
+        check("mode 1 lasts 37 clocks", busy_clocks == 37);
         passes_att("mode 1");
+
+        exact16 = 0.45;
+        full_run("mode 1 low code", 2'd1);
+        check("mode 1 trim16 0.45 just under the 0 to 1 boundary gives 0", trim16 == 3'd0);
+
+        exact16 = 6.55;
+        calibrate(2'd1);
+        check("mode 1 trim16 6.55 just over the 6 to 7 boundary gives 7", trim16 == 3'd7);
 
         // MODE 2: both preset, no search
         trim8_in = 3'd1;
         trim16_in = 3'd2;
         calibrate(2'd2);
         check("mode 2 trims preset", trim8 == 3'd1 && trim16 == 3'd2);
-        check("mode 2 no decisions", latches == 0 && busy_clocks == 0);
+        check("mode 2 no decisions", latches == 0 && busy_clocks == 0 && busy_start < 0.0);
+        check("mode 2 no control edges", events.size() == 0);
         passes_att("mode 2");
 
         $display("failures = %0d", failures);
