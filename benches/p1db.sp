@@ -26,6 +26,8 @@ while k < length(pin)
   * source amplitude for pin[k] dBm of available power
   let a = sqrt(8*50*1e-3*10^(pin[k]/10))
   alterparam amp = $&a
+  * CPU figure before reset clears it
+  rusage time
   reset
   tran 1p 2.5n 2n 1p
   linearize v(rfout)
@@ -43,5 +45,6 @@ while k < length(pin)
   let k = k + 1
 end
 wrdata p1db.txt pin pout
+rusage time
 .endc
 .end

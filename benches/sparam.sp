@@ -50,6 +50,8 @@ while code < 64
   alterparam s3 = $&b3
   alterparam s4 = $&b4
   alterparam s5 = $&b5
+  * CPU figure before reset clears it
+  rusage time
   reset
   sp lin 9 19e9 21e9
   wrdata sp_$&code s_1_1 s_2_1 s_2_2
@@ -65,6 +67,7 @@ alterparam s5 = 0
 alterparam s4 = 1
 alterparam u8a2 = 0
 alterparam u8b2 = 0
+rusage time
 reset
 sp lin 9 19e9 21e9
 wrdata sp_t8_0 s_1_1 s_2_1 s_2_2
@@ -74,6 +77,7 @@ alterparam u8a2 = 1
 alterparam u8b0 = 1
 alterparam u8b1 = 1
 alterparam u8b2 = 1
+rusage time
 reset
 sp lin 9 19e9 21e9
 wrdata sp_t8_7 s_1_1 s_2_1 s_2_2
@@ -85,6 +89,7 @@ alterparam s4 = 0
 alterparam s5 = 1
 alterparam u16a2 = 0
 alterparam u16b2 = 0
+rusage time
 reset
 sp lin 9 19e9 21e9
 wrdata sp_t16_0 s_1_1 s_2_1 s_2_2
@@ -94,8 +99,10 @@ alterparam u16a2 = 1
 alterparam u16b0 = 1
 alterparam u16b1 = 1
 alterparam u16b2 = 1
+rusage time
 reset
 sp lin 9 19e9 21e9
 wrdata sp_t16_7 s_1_1 s_2_1 s_2_2
+rusage time
 .endc
 .end
