@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl test main signoff pending check clean
+.PHONY: all netlist rtl test main accuracy signoff pending check clean
 
 all: netlist rtl
 
@@ -33,6 +33,11 @@ test: all
 main: all
 	signoff sim signoff/prephase.toml calibrate --corner tt
 	signoff sim signoff/prephase.toml sparam --corner tt
+
+# One decision of the calibrate transient at CI's solver settings and at a tenth of the
+# tolerance with half the step, about an hour of CPU, outside CI
+accuracy: all
+	signoff sim signoff/checks/accuracy.toml accuracy --corner tt --samples 0
 
 signoff: all
 	@for config in $(SIGNOFF_CONFIGS); do \

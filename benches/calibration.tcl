@@ -13,10 +13,14 @@ namespace eval calbench {
     variable supply_step_mv 3.0
     variable noise_hold_ns {0.2 50.0}    ;# least and most hold time of the injected noise
 
-    # On the chain and detector the 2.5 ps cap sets every step at reltol 2e-3 and 1e-3
-    # alike, KLU saves under 1% because device evaluation takes 87% of the time, and gear
-    # damps the 20 GHz tone and reads the envelope 14% low at this step. The accuracy
-    # bench checks these settings against reltol 1e-4 and half the step.
+    # The held detector gates carry milliamperes of 20 GHz displacement current, and the
+    # Newton residual that reltol allows can be pumped into them as charge. Driven from
+    # a behavioural source the detector alone drifted 19 mV in 110 ns at reltol 2e-3 and
+    # 8 uV at 1e-5. Driven by the chain, one decision of the whole circuit at 2e-3 and at
+    # 1e-5 put the same difference on the preamplifier at the latch within 3 uV, so the
+    # long transients keep 2e-3. Gear damps the 20 GHz tone and reads the envelope 14%
+    # low at this step. The accuracy bench checks these settings against a tighter
+    # tolerance and half the step.
     variable step_ps 2.5
     variable reltol 2e-3
     variable method trap

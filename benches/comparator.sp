@@ -1,56 +1,60 @@
-comparator testbench: noise estimate, resolution through the calibration sequence, supply current
+comparator testbench on the detector and divider: noise estimate, resolution through the calibration sequence, supply current
 
-.param gate=0.3 shift=0 null_env=0 ref_env=0 test_env=0 step=0
-.param cm_noise=0.72 rpin=1e12 rpin_held=1e12 hold_dc=0 enable=1
+* RF LEVELS
+* The 16 dB search's Ref level at RFOUT, lower at 1.08 V where the attenuator loses more, and the
+* null state 16 dB under it. rf swings as the quoted power into 50 Ohm once the port run below has
+* set scale. Test lies share_step of Ref's envelope above the balance in the first decision and
+* below it in the second, with the balance for a law exponent of 0.9, near what the detector shows
+* at these levels. The run measures each step. The steps are several times the few hundred uV by
+* which the front end's settling after Wake can move one decision against the other, so the
+* line through the two stays well defined.
+.param p_ref={vdd < 1.15 ? -27 : -23}
+.param a_ref={sqrt(2*50*1e-3*10**(p_ref/10))}
+.param a_null={sqrt(2*50*1e-3*10**((p_ref-16)/10))}
+.param a_balance={sqrt(0.891**(1/0.9)*a_ref**2 + 0.109*a_null**2)}
+.param share_step=0.03
+.param a_high={sqrt(a_balance**2 + share_step*a_ref**2)}
+.param a_low={sqrt(a_balance**2 - share_step*a_ref**2)}
+.param scale=2 rf_on=1 wake_on=1 wake_end=40n latch_at=105n latch_td=40n rsa=1e12
+.csparam share_step={share_step}
+.csparam a_null={a_null}
+.csparam scale_now={scale}
+.param cm_noise=0.72 rpin=1e12 rpin_held=1e12 rbleed=1e15 hold_dc=0 enable=1
 
-* STAND-IN FRONT END
-* Two matched pMOS followers and a 3 kOhm rppd string stand in for the detector and tapdiv until
-* the rebuilt cells are placed here. The follower gates see 5 kOhm and 0.4 pF, about the 2 ns
-* pole of the detector's load node. To replace this block, drive the real cells' rf input with
-* the null, Ref and Test levels at the times of venv and vstep and keep the nets det, rep and tap.
+* RF SOURCE
+* Wake to 40 ns, then two decisions of 110 ns. The envelope moves at each clock edge with 1 ns
+* ramps as the attenuator bits settle.
+venv envelope 0 pwl(0 {a_null} 80n {a_null} 81n {a_ref} 120n {a_ref} 121n {a_high} 150n {a_high}
++ 151n {a_null} 190n {a_null} 191n {a_ref} 230n {a_ref} 231n {a_low} 260n {a_low})
+brf emf 0 v = {scale*rf_on} * v(envelope) * sin(2*pi*20e9*time)
+rsource emf rf 50
+rload rf 0 50
+
+* FRONT END
 vfront vdd_front 0 {vdd}
-xpdiode pbias pbias vdd_front vdd_front sg13_lv_pmos w=20u l=1u ng=2 m=1
-xrbias pbias 0 0 rppd w=1u l=65u m=1 b=0
-xpsource_det det pbias vdd_front vdd_front sg13_lv_pmos w=20u l=1u ng=2 m=1
-xpsource_rep rep pbias vdd_front vdd_front sg13_lv_pmos w=20u l=1u ng=2 m=1
-xpfollow_det 0 gate_det det det sg13_lv_pmos w=40u l=0.13u ng=4 m=1
-xpfollow_rep 0 gate_rep rep rep sg13_lv_pmos w=40u l=0.13u ng=4 m=1
-xrgate_det drive_det gate_det 0 rppd w=1u l=18.5u m=1 b=0
-xrgate_rep drive_rep gate_rep 0 rppd w=1u l=18.5u m=1 b=0
-xcgate_det gate_det 0 cap_cmim w=16u l=16u m=1
-xcgate_rep gate_rep 0 cap_cmim w=16u l=16u m=1
-xrupper rep tap 0 rppd w=2u l=20u m=1 b=0
-xrlower tap det 0 rppd w=2u l=2.2u m=1 b=0
-
-* envelope at det's gate, repeated every decision after Wake, 0.5 ns after each clock edge
-vgate base 0 dc {gate}
-vshift shifted base dc {-shift}
-venv stepped shifted pwl(0 {-null_env} 0.8n {-null_env} 40.5n {-null_env} 40.8n {-ref_env}
-+ 80.5n {-ref_env} 80.8n {-test_env} 110.5n {-test_env} 110.8n {-null_env}) r=0.8n td=40n
-
-* input step of the five decisions, signs + + - - +
-vstep drive_det stepped pwl(0 0 120.5n 0 120.8n {-step} 150.5n {-step} 150.8n 0
-+ 230.5n 0 230.8n {-step} 260.5n {-step} 260.8n 0 340.5n 0 340.8n {step} 370.5n {step} 370.8n 0
-+ 450.5n 0 450.8n {step} 480.5n {step} 480.8n 0 560.5n 0 560.8n {-step} 590.5n {-step} 590.8n 0)
-vgate_rep drive_rep 0 dc {gate}
+vwake wake 0 dc {wake_on*vdd} pwl(0 {vdd} {wake_end} {vdd} {wake_end+0.1n} 0)
+vrange range 0 0
+xdet rf det rep wake range cal_en vdd_front 0 detector
+xdiv rep det tap 0 tapdiv
 
 * CONTROLS
-* Wake to 40 ns, then decisions of 110 ns: Null, Ref from 40 ns, Test from 80 ns. nulling falls
-* 0.1 ns ahead of hold's rise at 25 ns, a skew between two logic outputs that the comparator must
-* ride through with its clamps still on.
+* Decisions start at 40 and 150 ns, with Ref 40 ns and Test 80 ns into each. nulling falls 0.1 ns
+* ahead of hold's rise 25 ns in, a skew between two logic outputs that the clamps must ride through.
 vsupply vdd 0 {vdd}
 vcal cal_en 0 dc {enable*vdd}
 vnull nulling 0 dc 0 pwl(0 {vdd} 0.1n {vdd} 24.9n {vdd} 25n 0 110n 0 110.1n {vdd}) r=0.1n td=40n
 vhold hold 0 dc {hold_dc*vdd} pwl(0 0 0.1n 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0 75n 0 75.1n {vdd} 110n {vdd}
 + 110.1n 0) r=0.1n td=40n
-vlatch latch 0 dc 0 pwl(0 0 0.1n 0 105n 0 105.1n {vdd} 110n {vdd} 110.1n 0) r=0.1n td=40n
+vlatch latch 0 dc 0 pwl(0 0 0.1n 0 {latch_at} 0 {latch_at+0.1n} {vdd} {latch_at+5n} {vdd} {latch_at+5.1n} 0)
++ r=0.1n td={latch_td}
 
 xdut det tap rep hold nulling latch cal_en cmp vdd 0 comparator
 xload cmp 0 cparasitic C=5f
 
 * NOISE PINS
-* The inputs and the hold node are tied to noiseless sources for .noise, so that only the
-* comparator's own devices count. The pins open before every transient.
+* The noise run counts the comparator alone. det, tap, rep and the hold node are tied to noiseless
+* sources through rpin, which overrides the detector's outputs, and the pins open before every
+* transient.
 vpin pin 0 dc {cm_noise}
 vpin_det pin_det 0 dc {cm_noise} ac 1
 rpin_det det pin_det {rpin}
@@ -59,19 +63,29 @@ rpin_rep rep pin {rpin}
 rpin_held xdut.held pin {rpin_held}
 iprobe_held pin xdut.held dc 0 ac 0
 iprobe_store pin xdut.sa_h dc 0 ac 0
-rbleed xdut.held pin 1g
+rbleed xdut.held pin {rbleed}
+
+* STRONGARM PINS
+vsa_ramp sa_ramp 0 dc 0 pwl(0 -8m 400n 8m)
+bsa_h sa_force_h 0 v = v(xdut.vcm) + 0.5 * v(sa_ramp)
+bsa_d sa_force_d 0 v = v(xdut.vcm) - 0.5 * v(sa_ramp)
+rsa_h xdut.sa_h sa_force_h {rsa}
+rsa_d xdut.sa_d sa_force_d {rsa}
 
 .control
 set noaskquit
+
+* NOISE PINS ON
+alterparam rpin=1m
+alterparam rpin_held=1m
+alterparam rbleed=1g
+reset
 
 * NOISE ESTIMATE
 * ngspice devices are silent in a transient, so this is an estimate. The preamplifier's noise at
 * the StrongARM inputs is integrated over its band, referred to the input by the gain at 1 MHz
 * and counted twice (clamp release and latch). The hold node is sampled twice (in Null and at the
 * end of Ref) and the storage capacitors once, each with the capacitance read from its impedance.
-alterparam rpin=1m
-alterparam rpin_held=1m
-reset
 noise v(xdut.sa_h, xdut.sa_d) vpin_det dec 20 1meg 10g
 ac dec 20 1meg 10g
 let response = abs(v(xdut.sa_h) - v(xdut.sa_d))
@@ -93,6 +107,7 @@ let cstore_pf = 1e12 * cstore
 set cstore_pf = "$&cstore_pf"
 alterparam rpin_held=1e12
 alterparam hold_dc=1
+rusage time
 reset
 alter @vpin_det[acmag]=0
 alter @iprobe_held[acmag]=1
@@ -112,195 +127,188 @@ echo hold_uv = $&hold_uv
 echo storage_uv = $&storage_uv
 echo noise_uv = $&noise_uv
 
-* RESOLUTION SEARCH
-* Each transient is Wake and five decisions, so every sign follows each sign. cmp is read 0.2 ns
-* before the rising edge where the logic samples it, and again at the end of the next Null.
-* det's null level is set at three points of its range, each with its own envelope and search.
-alterparam rpin=1e12
+* STRONGARM OFFSET
+* The trip point below comes from the StrongARM's inputs, so the latch's own offset is read here.
+* Its inputs are forced about vcm with a ramp of 0.4 mV a clock, latched every 10 ns, and the
+* first rise of cmp gives the offset within 0.2 mV, under 10 uV at the comparator's input.
 alterparam hold_dc=0
-setplot const
-compose levels values 0.55 0.72 0.9
-compose envelopes values 25e-3 12e-3 25e-3
-let worst = 0
-let level = 0
-while level lt 3
-  let target = levels[level]
-  let wanted = envelopes[level]
+alterparam rsa=1m
+alterparam rf_on=0
+alterparam latch_at=5n
+alterparam latch_td=0
+rusage time
+reset
+save v(cmp) v(vdd) v(sa_ramp)
+tran 0.2n 400n
+let threshold = 0.5 * v(vdd)[0]
+meas tran flip when v(cmp)=$&threshold rise=1
+let edge = 5e-9 + 10e-9 * floor((flip - 5e-9) / 10e-9)
+meas tran ramp_edge find v(sa_ramp) at=$&edge
+let latch_offset = ramp_edge - 0.2e-3
+set latch_offset = "$&latch_offset"
+alterparam rpin=1e12
+alterparam rbleed=1e15
+alterparam rsa=1e12
+alterparam rf_on=1
+alterparam latch_at=105n
+alterparam latch_td=40n
 
-  * follower gate for det's null level
-  let gate_try = target - 0.4
-  let pass = 0
-  while pass lt 3
-    alterparam gate = $&gate_try
-    alterparam shift = 0
-    reset
-    op
-    let det_now = v(det)
-    set det_now = "$&det_now"
-    setplot const
-    let gate_try = gate_try + target - $det_now
-    let pass = pass + 1
-  end
-  alterparam gate = $&gate_try
+* PORT LEVEL
+* The detector's gates have no operating point with wake low, so an AC run cannot see the port
+* as Ref and Test do. A short transient with a 2 ns Wake reads the port's swing at the null
+* level, and emf is scaled so that rf swings as the quoted power.
+alterparam wake_end=2n
+rusage time
+reset
+option method=trap
+option reltol=1e-3
+save v(rf)
+tran 50p 4n 0 5p
+meas tran port_rms rms v(rf) from=3n to=4n
+let emf_peak = scale_now * a_null / (sqrt(2) * port_rms)
+alterparam scale = $&emf_peak
+alterparam wake_end=40n
+rusage time
+reset
 
-  * envelope, balance and slope of the input difference from operating points
-  * The input difference at the latch is (tap_ref - rep_ref) + (rep - det)_test - (tap - det)_null,
-  * since the hold returns to rep. The Test gate shift that makes it zero is the balance.
-  let shifts = vector(6)
-  let shifts[1] = wanted
-  let index = 0
-  while index lt 6
-    if index eq 2
-      let slope = (u1 - u0) / wanted
-      let ref_shift = wanted / slope
-      let shifts[2] = ref_shift / 40
-      let shifts[3] = ref_shift
-      let shifts[4] = 0.9 * ref_shift
-      let shifts[5] = 0.86 * ref_shift
-    end
-    let this_shift = shifts[index]
-    alterparam shift = $&this_shift
-    reset
-    op
-    let u_now = v(rep) - v(det)
-    let tap_now = v(tap)
-    let det_now = v(det)
-    let rep_now = v(rep)
-    set u_now = "$&u_now"
-    set tap_now = "$&tap_now"
-    set det_now = "$&det_now"
-    set rep_now = "$&rep_now"
-    setplot const
-    if index eq 0
-      let u0 = $u_now
-    end
-    if index eq 1
-      let u1 = $u_now
-    end
-    if index eq 2
-      let null_term = $tap_now - $det_now
-    end
-    if index eq 3
-      let ref_term = $tap_now - $rep_now
-      let envelope_mv = 1e3 * ($u_now - u0)
-    end
-    if index eq 4
-      let ua = $u_now
-    end
-    if index eq 5
-      let ub = $u_now
-    end
-    let index = index + 1
-  end
-  let slope = (ua - ub) / (shifts[4] - shifts[5])
-  let balance = shifts[4] + (null_term - ref_term - ua) / slope
-  let null_shift = shifts[2]
-  let ref_shift = shifts[3]
-  alterparam shift = 0
-  alterparam null_env = $&null_shift
-  alterparam ref_env = $&ref_shift
-  alterparam test_env = $&balance
-  echo search det_null $&target envelope_mv $&envelope_mv
+* DECISIONS
+* The 20 GHz tone needs trapezoidal steps, and the Newton residual pumps charge into the held
+* detector gates. At reltol 1e-3 det's null level drifts by about 3 uV/ns with a 5 ps ceiling,
+* but by millivolts a decision at 10 ps and by 0.1 mV/ns at 2.5 ps, which the preamplifier's band
+* turns into half a millivolt of false trip point. At 5 ps the trip point lies within 25 uV of a
+* run at reltol 1e-5, which takes 1.6 times the CPU.
+option method=trap
+option reltol=1e-3
+save v(det) v(rep) v(tap) v(cmp) v(vdd) i(vsupply) v(xdut.held) v(xdut.sa_h) v(xdut.sa_d)
++ v(xdut.trk) v(xdut.hold_buf) v(xdut.clamp) v(xdut.clamp_b)
+tran 50p 260n 0 5p
+let threshold = 0.5 * v(vdd)[0]
+let tap_rep = v(tap) - v(rep)
+let rep_det = v(rep) - v(det)
+let held_det = v(xdut.held) - v(det)
+let latch_input = v(xdut.sa_h) - v(xdut.sa_d)
 
-  * bisection on the input step
-  let low = 10e-6
-  let high = 2e-3
-  let trial = 0
-  let passed = 0
-  while trial lt 8
-    if trial eq 0
-      let value = high
-    else
-      let value = sqrt(low * high)
-    end
-    let gate_step = value / slope
-    alterparam step = $&gate_step
-    reset
-    save v(cmp) v(vdd) i(vsupply) v(xdut.trk) v(xdut.hold_buf) v(xdut.clamp) v(xdut.clamp_b)
-    tran 0.2n 630n
-    let threshold = 0.5 * v(vdd)[0]
-    meas tran decision1 find v(cmp) at=149.8n
-    meas tran decision2 find v(cmp) at=259.8n
-    meas tran decision3 find v(cmp) at=369.8n
-    meas tran decision4 find v(cmp) at=479.8n
-    meas tran decision5 find v(cmp) at=589.8n
-    meas tran held1 find v(cmp) at=189.8n
-    meas tran held2 find v(cmp) at=299.8n
-    meas tran held3 find v(cmp) at=409.8n
-    meas tran held4 find v(cmp) at=519.8n
-    meas tran held5 find v(cmp) at=629.8n
-    let ones = (decision1 gt threshold) and (decision2 gt threshold) and (decision5 gt threshold)
-    let zeros = (decision3 lt threshold) and (decision4 lt threshold)
-    let ones_held = (held1 gt threshold) and (held2 gt threshold) and (held5 gt threshold)
-    let zeros_held = (held3 lt threshold) and (held4 lt threshold)
-    let correct = ones and zeros and ones_held and zeros_held
-    set correct = "$&correct"
-
-    * EDGE ORDER AND SUPPLY CURRENT
-    * First decision: the hold opens at 65 ns, the clamps release and the hold tracks again
-    * from the edge at 75 ns. Open and released mean past 10% of the swing, closing means the
-    * first switch gate 10% into its edge.
-    if level eq 0
-      if trial eq 0
-        let low_level = 0.1 * v(vdd)[0]
-        let high_level = 0.9 * v(vdd)[0]
-        meas tran open_n when v(xdut.trk)=$&low_level fall=1 td=60n
-        meas tran open_p when v(xdut.hold_buf)=$&high_level rise=1 td=60n
-        meas tran release_n when v(xdut.clamp)=$&low_level fall=1 td=60n
-        meas tran release_p when v(xdut.clamp_b)=$&high_level rise=1 td=60n
-        meas tran close_n when v(xdut.trk)=$&low_level rise=1 td=70n
-        meas tran close_p when v(xdut.hold_buf)=$&high_level fall=1 td=70n
-        meas tran supply avg i(vsupply) from=40n to=590n
-        let opened = max(open_n, open_p)
-        let released = max(release_n, release_p)
-        let closing = min(close_n, close_p)
-        let hold_margin = 1e9 * (released - opened)
-        let track_margin = 1e9 * (closing - released)
-        let current = -1e6 * supply
-        set hold_margin_ns = "$&hold_margin"
-        set track_margin_ns = "$&track_margin"
-        set idd_ua = "$&current"
-      end
-    end
-    setplot const
-    echo trial step_uv $&value correct $correct
-    if trial eq 0
-      let passed = $correct
-      if passed eq 0
-        let trial = 99
-      end
-    else
-      if $correct eq 1
-        let high = value
-      else
-        let low = value
-      end
-    end
-    let trial = trial + 1
+* The comparator stores (held - det) when the clamps release at 35 ns with the tap held on rep
+* since 25 ns. The step at its input is therefore (tap - rep) at the end of Ref plus (rep - det)
+* at the latch, less (tap - rep) at 25 ns and (rep - det) at 35 ns in Null. Each is a 1 ns mean,
+* 20 periods of the tone.
+compose starts values 40e-9 150e-9
+let steps = vector(2)
+let held_steps = vector(2)
+let inputs = vector(2)
+let decisions = vector(2)
+let index = 0
+while index lt 2
+  let start = starts[index]
+  let t_open = start + 25e-9
+  let t_release = start + 35e-9
+  let t_ref = start + 75e-9
+  let t_latch = start + 105e-9
+  let t_read = start + 109.8e-9
+  let t_open_from = t_open - 1e-9
+  let t_release_from = t_release - 1e-9
+  let t_ref_from = t_ref - 1e-9
+  let t_latch_from = t_latch - 1e-9
+  let t_edge_from = t_latch - 0.5e-9
+  meas tran tap_null avg tap_rep from=$&t_open_from to=$&t_open
+  meas tran u_release avg rep_det from=$&t_release_from to=$&t_release
+  meas tran u_null avg rep_det from=$&t_open_from to=$&t_open
+  meas tran ref_term avg tap_rep from=$&t_ref_from to=$&t_ref
+  meas tran u_ref avg rep_det from=$&t_ref_from to=$&t_ref
+  meas tran u_test avg rep_det from=$&t_latch_from to=$&t_latch
+  meas tran held_release avg held_det from=$&t_release_from to=$&t_release
+  meas tran held_latch avg held_det from=$&t_latch_from to=$&t_latch
+  meas tran input_latch avg latch_input from=$&t_edge_from to=$&t_latch
+  meas tran cmp_read find v(cmp) at=$&t_read
+  let steps[index] = ref_term + u_test - (tap_null + u_release)
+  let held_steps[index] = held_latch - held_release
+  let inputs[index] = input_latch
+  let decisions[index] = cmp_read gt threshold
+  if index eq 0
+    let envelope = u_ref - u_null
+    let step_aim = share_step * envelope
   end
-  if passed eq 1
-    let resolved = high * 1e6
-  else
-    let resolved = 1e4
-  end
-  echo search det_null $&target resolved_uv $&resolved
-  if resolved gt worst
-    let worst = resolved
-  end
-  let level = level + 1
+  let index = index + 1
 end
+meas tran cmp_kept find v(cmp) at=189.8n
+
+* RESOLUTION
+* The preamplifier is linear over these steps, so the StrongARM's inputs at the two latch edges
+* give its gain and the trip point. Every step larger than the trip point's magnitude is decided
+* correctly in both signs. The latch's offset is added at the input in either sign, because it
+* was read from one direction only and the SR latch can lend it some hysteresis. Each decision must agree with the side of the trip point that
+* its step lies on, and cmp must keep the first decision through the next Null. Otherwise
+* resolve_uv reads 10 mV, which fails the row.
+let slope = (inputs[0] - inputs[1]) / (steps[0] - steps[1])
+let trip = steps[0] - inputs[0] / slope
+let latch_referred = abs($latch_offset / slope)
+let agree = (slope gt 0) and (decisions[0] eq (steps[0] gt trip)) and (decisions[1] eq (steps[1] gt trip))
+let agree = agree and ((cmp_kept gt threshold) eq decisions[0])
+if agree
+  let resolved = 1e6 * (abs(trip) + latch_referred)
+else
+  let resolved = 1e4
+end
+
+* EDGE ORDER AND SUPPLY CURRENT
+* First decision: the hold opens at 65 ns, the clamps release and the hold tracks again from the
+* edge at 75 ns. Open and released mean past 10% of the swing, closing means the first switch
+* gate 10% into its edge.
+let low_level = 0.1 * v(vdd)[0]
+let high_level = 0.9 * v(vdd)[0]
+meas tran open_n when v(xdut.trk)=$&low_level fall=1 td=60n
+meas tran open_p when v(xdut.hold_buf)=$&high_level rise=1 td=60n
+meas tran release_n when v(xdut.clamp)=$&low_level fall=1 td=60n
+meas tran release_p when v(xdut.clamp_b)=$&high_level rise=1 td=60n
+meas tran close_n when v(xdut.trk)=$&low_level rise=1 td=70n
+meas tran close_p when v(xdut.hold_buf)=$&high_level fall=1 td=70n
+meas tran supply avg i(vsupply) from=40n to=260n
+let opened = max(open_n, open_p)
+let released = max(release_n, release_p)
+let closing = min(close_n, close_p)
+let hold_margin = 1e9 * (released - opened)
+let track_margin = 1e9 * (closing - released)
+let current = -1e6 * supply
+let envelope_mv = 1e3 * envelope
+let step_aim_uv = 1e6 * step_aim
+let step_high_uv = 1e6 * steps[0]
+let step_low_uv = 1e6 * steps[1]
+let held_high_uv = 1e6 * held_steps[0]
+let held_low_uv = 1e6 * held_steps[1]
+let input_high_mv = 1e3 * inputs[0]
+let input_low_mv = 1e3 * inputs[1]
+let decision_high = decisions[0]
+let decision_low = decisions[1]
+let trip_uv = 1e6 * trip
+let latch_offset_mv = 1e3 * $latch_offset
+echo envelope_mv = $&envelope_mv
+echo step_aim_uv = $&step_aim_uv
+echo step_high_uv = $&step_high_uv
+echo step_low_uv = $&step_low_uv
+echo held_high_uv = $&held_high_uv
+echo held_low_uv = $&held_low_uv
+echo input_high_mv = $&input_high_mv
+echo input_low_mv = $&input_low_mv
+echo decision_high = $&decision_high
+echo decision_low = $&decision_low
+echo latch_gain = $&slope
+echo latch_offset_mv = $&latch_offset_mv
+echo trip_uv = $&trip_uv
+echo resolve_uv = $&resolved
+echo hold_margin_ns = $&hold_margin
+echo track_margin_ns = $&track_margin
+echo idd_ua = $&current
+rusage time
 
 * IDLE CURRENT WITH CAL_EN LOW
 alterparam enable=0
+alterparam rf_on=0
 reset
 save i(vsupply)
 tran 0.2n 30n
 meas tran idle avg i(vsupply) from=20n to=30n
 let idle_ua = -1e6 * idle
-echo idd_ua = $idd_ua
 echo idd_off_ua = $&idle_ua
-echo hold_margin_ns = $hold_margin_ns
-echo track_margin_ns = $track_margin_ns
-echo resolve_uv = $&const.worst
+rusage time
 .endc
 .end

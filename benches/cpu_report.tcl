@@ -32,10 +32,17 @@ proc cpureport::run_seconds {folder} {
 }
 
 # Run folders below root: every folder that holds the log or the command line of a run.
+# signoff names them run.log for a deck and command.log for a command bench.
 proc cpureport::runs {root} {
     set out {}
     foreach path [lsort [glob -nocomplain -directory $root -type d *]] {
-        if {[file exists [file join $path run.log]] || [file exists [file join $path run.log.cmd]]} {
+        set marked 0
+        foreach name {run.log run.log.cmd command.log command.log.cmd} {
+            if {[file exists [file join $path $name]]} {
+                set marked 1
+            }
+        }
+        if {$marked} {
             lappend out $path
         }
         lappend out {*}[runs $path]

@@ -5,8 +5,8 @@ if {![info exists env(SIGNOFF_DIR)]} {
     exit 1
 }
 
-# Ref steps of the 16 dB and the 8 dB search, in seconds from the start of the run
-set windows {{70e-9 130e-9} {240e-9 300e-9}}
+# Null to search level, in seconds from the start of the 16 dB search
+set windows {{27e-9 45e-9}}
 
 # Samples are 50 ps apart, one RF period, and are averaged in blocks of 1 ns to remove the rectified ripple.
 set block 20
@@ -29,7 +29,8 @@ proc block_average {times values block} {
     return [list $block_times $block_values]
 }
 
-set worst 0.0
+set worst_det 0.0
+set worst_tap 0.0
 foreach window $windows {
     lassign $window start stop
     set times {}
@@ -48,19 +49,22 @@ foreach window $windows {
     }
 
     # Tolerance is 1% of each node's own step, from the last value before the step.
-    foreach values [list $det $tap] {
+    foreach node {det tap} values [list $det $tap] {
         set initial [lindex $values 0]
         lassign [block_average $times $values $block] block_times block_values
         set step [expr {abs([lindex $block_values end] - $initial)}]
-        if {$step <= 0.0} {
+        # The null to search step moves det and tap by tens of mV, so a step under 1 mV is a dead record.
+        if {$step < 1e-3} {
             puts stderr "detector.tcl: no step between $start and $stop s"
             exit 1
         }
         set settle [measure::settle_ns $block_times $block_values [expr {0.01 * $step}]]
-        if {$settle > $worst} {
-            set worst $settle
+        if {$settle > [set worst_$node]} {
+            set worst_$node $settle
         }
     }
 }
 
-puts "settle_ns = [format %.3f $worst]"
+puts "settle_det_ns = [format %.3f $worst_det]"
+puts "settle_tap_ns = [format %.3f $worst_tap]"
+puts "settle_ns = [format %.3f [expr {max($worst_det, $worst_tap)}]]"

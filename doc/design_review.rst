@@ -30,7 +30,9 @@ is not built yet, the row says so and the part stands in ``signoff/pending``.
      - serious
      - The tap is held on a cap_cmim of at least 1 pF through a complementary
        switch with dummies. Det stays live, and both reach the preamplifier
-       through input capacitors clamped during Null.
+       through input capacitors clamped during Null. Superseded by finding 11
+       below: the hold is 1.9 pF returned to rep and there are no input
+       capacitors.
      - ``comparator_resolution`` through the full sequence with mismatch samples,
        and ``comparator_noise`` counting every sampled capacitor.
    * - One Null clock left 9 to 19% of the previous envelope in the null sample,
@@ -42,6 +44,8 @@ is not built yet, the row says so and the part stands in ``signoff/pending``.
        built detector and divider give about 8 ns into the 1.2 pF hold, which
        needs four clocks for 0.7%. Null ends half a clock before Ref, so the
        comparator's null sample is taken before the Ref state reaches RFOUT.
+       Superseded by findings 12 and 24 below: followers drive the divider and
+       the latch fires 25 ns into a three-clock Test.
      - ``calibrate`` (mode 0 contains the 8 to 16 dB handover) and
        ``detector_settling`` with the comparator attached.
    * - Detector shot noise and the gate-bias resistor were in no budget. A bit
@@ -108,7 +112,8 @@ where the plan differs from what we built.
      - serious
      - The hold capacitor returns to VDD, which brings the shift to 617 to 823 uV
        over the corners. det follows the dip only in part through its cascode and
-       load, so the case stays open against the project's 100 uV row.
+       load, so the case stays open against the project's 100 uV row. Superseded
+       by finding 15 below.
      - ``supply_dip`` row (``supply`` bench at every corner); ``trim16`` and
        ``calibrate`` carry a 3 mV dip in every Test step.
    * - With AC-coupled ports, switching charge moves the RF line slowly, and the held
@@ -120,7 +125,7 @@ where the plan differs from what we built.
        worse (a 4.6 ns high-pass passes a 3 ns disturbance), and no passive
        coupling fast enough to block it keeps the RF load. The long transients run
        with DC-coupled ports until the line's DC returns or the switching charge
-       are changed.
+       are changed. Superseded by finding 14 below.
      - ``line_kick`` row (``linekick`` bench at every corner), open in
        ``signoff/pending``.
    * - Without a device that tracks switch resistance in the bridge, the bypass and
@@ -139,3 +144,141 @@ where the plan differs from what we built.
        att_q combinationally in every mode.
      - ``tests/logic/tb_prephase_cal.sv`` changes ATT with CLK stopped in modes 0, 1
        and 2; the logic bench around the model will repeat it (not built yet).
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit met the RF rows and did not calibrate. Its netlists and run
+logs were read against the plan, the calibration path was amended, and one more
+reading of the amended plan added findings 20 to 24. The numbers are those of the
+review. The last two rows are our own, found while closing the loop at typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 33 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10. The hold's pedestal was left to a dummy set at typical and one level, and
+       the 16 dB search kept every trial at tt (code 7, 1.00 dB off).
+     - serious
+     - The hold opens in Null before the clamps release, and the clamps stay on
+       until the hold tracks again, so the pedestal is stored with the offset and
+       cancels against the one at the end of Ref.
+     - ``comparator_resolution`` and its five samples, ``trim16``, ``calibration``.
+   * - 11. The 0.2 pF input capacitors stored 205 to 252 uV of kT/C against the
+       100 uV row.
+     - serious
+     - No input capacitors. The held tap and det drive the preamplifier's gates,
+       and the offset is stored at its output.
+     - ``comparator_noise`` with every sampling event counted.
+   * - 12. The tap settled in 45 to 51 ns through a 20 kOhm string into the hold.
+     - serious
+     - pMOS followers inside the detector drive det and rep, and the divider
+       between them is a few kOhm.
+     - ``detector_settling`` with divider, hold and comparator attached.
+   * - 13. The detector gave 7.5 mV at ss_hot against 12 mV.
+     - serious
+     - A pMOS source beside each load carries part of the bias, so the load
+       resistor and E grow within the headroom, and the loads see only follower
+       gates.
+     - ``detector_envelope`` at every corner.
+   * - 14. With 2 pF at each port the switching charge held the line off 0 V at
+       the latch and det fell 150 to 290 mV.
+     - serious
+     - A shunt ind_q10 of 1.7 nH to VSS at RFIN and at RFOUT.
+     - ``line_kick`` at every corner, and ``trim16`` and ``calibrate`` with 2 pF
+       at each port.
+   * - 15. The hold returned to VDD did not follow a supply dip as det did
+       (617 to 823 uV).
+     - serious
+     - The hold returns to rep. The replica is a scaled copy of the detector with
+       its own pMOS source, and both cascodes take a bias that does not move with
+       VDD, so det and rep move alike.
+     - ``supply_dip`` at every corner, and the 3 mV dip in every Test step of
+       ``trim16`` and ``calibrate``.
+   * - 16. Clamp and dummy edges came from RC delays, and fixing one corner broke
+       another.
+     - moderate
+     - Every edge of hold, clamps and latch comes from a clock edge through the
+       logic. The clamps are released by the hold's fall through a latch set by
+       ``nulling``, and delay stages close the hold switch after them.
+     - ``comparator_resolution`` at every corner, and the edge-order checks of
+       ``tests/logic/tb_prephase_cal.sv``.
+   * - 17. The long transients ran at reltol 2e-3.
+     - serious
+     - One decision of the calibrate transient is rerun at reltol 1e-4 and half the
+       step against CI's 2e-3 and 2.5 ps. The block benches that drive the detector
+       from a behavioural source run at 1e-5 (see the last rows).
+     - ``make accuracy``, recorded with the calibrate results in the README.
+   * - 18. The comparator's bench drove it from ideal sources and passed while the
+       top failed.
+     - moderate
+     - The bench drives the comparator from the real detector, followers and
+       divider with the RF stepped through the null, Ref and Test levels.
+     - ``comparator_resolution``.
+   * - 19. Four samples of detector noise came to about 0.54 mV against 0.7 mV for
+       half a step.
+     - serious
+     - See finding 20.
+     - ``detector`` bench's decision noise, and the seeded noise of ``trim16`` and
+       ``calibrate``.
+   * - 20. At an inversion coefficient of 0.05 one decision carried 5 to 6.6% of E
+       of noise against 1.5%.
+     - serious
+     - The detector runs near an inversion coefficient of 0.2 with a pMOS source
+       beside the load, the replica's load has a cap_cmim to VDD, only the tap is
+       held, and bands of about 4 to 6 ns sit on the held tap and the
+       preamplifier.
+     - ``detector`` bench's ``decision_noise_pct`` at every corner, ``trim16`` with
+       seeded noise.
+   * - 21. Four hold samples used up the comparator's noise row.
+     - serious
+     - det stays live and only the tap is held, two samples on 1.9 pF. The
+       preamplifier's own noise is counted at the null release and at the latch.
+     - ``comparator_noise``.
+   * - 22. The share was set against det while the hold compared against rep.
+     - moderate
+     - The divider's share is the change of (tap - rep) over the change of
+       (det - rep), the bare resistor ratio of 0.891.
+     - ``divider_ratio`` and its ten samples.
+   * - 23. The long transients needed two to four times the planned CPU.
+     - moderate
+     - Not met yet. The 2.5 ps cap is what the accuracy rerun allows, and at the
+       tolerance that finding 17 needs a trim16 run takes about 40 minutes and
+       calibrate about 80 (see the pending list).
+     - The CPU time of each bench, printed by CI.
+   * - 24. A two-clock Test could not be sampled cleanly, and 50 uV on the line is
+       0.8 mV at det.
+     - moderate
+     - Test lasts three clocks, the latch fires 25 ns into it, and the line must
+       be within 5 uV of 0 V at the latch.
+     - ``tests/logic/tb_prephase_cal.sv`` (edge spacing), ``line_kick`` and its
+       ``line_offset_uv``.
+   * - The held detector gate carries milliamperes of 20 GHz displacement current,
+       and the Newton residual that reltol allows can be pumped into it as charge.
+       Driven from a behavioural source, the detector's envelope moved 19 mV in
+       110 ns at reltol 2e-3, 336 uV at 1e-4 and 8 uV at 1e-5.
+     - serious (simulation)
+     - The detector, divider and comparator benches run at reltol 1e-5. In the whole
+       circuit, where the chain drives the gate, 2e-3 and 1e-5 gave the same det and
+       held tap within 3 uV, so the long transients keep 2e-3.
+     - ``make accuracy``, and the ceiling checks recorded in the detector and
+       divider decks.
+   * - With any XSPICE device present, ngspice drops trtol to 1, and at a tight
+       reltol the whole circuit then took 0.3 ps steps with a third rejected.
+     - moderate (simulation)
+     - ``set xtrtol=1000`` in the configuration's ngspice init, so the 2.5 ps cap
+       sets the step.
+     - The CPU time of each bench, printed by CI, and ``make accuracy``.
+   * - At 0 dBm the through states rectify and the chain builds a DC along its
+       series path. Returned through both port inductors it put -0.54 mV on RFOUT
+       in the Ref state of the 16 dB search and almost none in Test and Null, and
+       the held detector gate passed it on as a fifth of the envelope, so Test read
+       more envelope than Ref and the search kept its trials.
+     - serious
+     - A 5 pF cap_cmim in series between L7 and RFOUT opens the DC loop, and RFOUT
+       stays within 28 uV of its null-state DC in every state of the search.
+     - ``trim16`` and ``calibrate``, and ``sparam`` for the block's cost.

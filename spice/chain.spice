@@ -45,7 +45,15 @@ xl5 n8 n9 ind_q10 l=304.3p
 xpi8 n9 n10 on4 onb4 g8a0 g8a1 g8a2 g8b0 g8b1 g8b2 VSS pi8
 xl6 n10 n11 ind_q10 l=330.8p
 xbt2 n11 n12 on2 onb2 VDD VSS bt2
-xl7 n12 rfout ind_q10 l=441.9p
+xl7 n12 n13 ind_q10 l=441.9p
+
+* OUTPUT DC BLOCK
+* At 0 dBm the through states rectify, and the chain builds about 2.4 mV of DC along
+* its series path in the reference state and none in the null state. Returned through
+* both ports that put up to 1.3 mV on rfout, which the held detector gate passed on as
+* a quarter of the envelope. The block opens that loop, so rfout stays at the DC of
+* its own return. 5 pF is -j1.6 Ohm at 20 GHz.
+xcblock n13 rfout cap_cmim w=57.7u l=57.7u m=1
 
 * OUTPUT MATCH
 * The detector's 0.22 pF on rfout needs a matching capacitance on the chain

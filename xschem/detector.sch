@@ -16,143 +16,341 @@ C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=54u l=54u m=1 spice
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=rf}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=gate}
 T {4.4 pF, 0.95 of the rf swing reaches the 0.22 pF gate} -40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1 l=0.13u w=192u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l3 lab=drain}
-C {lab_pin.sym} 320 30 0 0 {name=l4 lab=VSS}
-C {lab_pin.sym} 280 0 0 0 {name=l5 lab=gate}
-C {lab_pin.sym} 320 0 0 0 {name=l6 lab=VSS}
-T {largest gate the output match allows} 260 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M2 l=0.13u w=192u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l7 lab=det}
-C {lab_pin.sym} 620 30 0 0 {name=l8 lab=drain}
-C {lab_pin.sym} 580 0 0 0 {name=l9 lab=casc}
-C {lab_pin.sym} 620 0 0 0 {name=l10 lab=VSS}
-T {cascode, so det sees the load and not the 3 k output resistance of M1} 560 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R1 w=2u l=36.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 -30 0 0 {name=l11 lab=VDD}
-C {lab_pin.sym} 900 30 0 0 {name=l12 lab=det}
-T {4.7 k, about 170 uA with the diode bias of Wake, low enough in current density for square law} 860 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 0 {name=l13 lab=gate}
-C {lab_pin.sym} 1200 30 0 0 {name=l14 lab=shunt}
-T {1.35 pF range shunt} 1160 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M3 l=0.13u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 0 {name=l15 lab=shunt}
-C {lab_pin.sym} 1520 30 0 0 {name=l16 lab=VSS}
-C {lab_pin.sym} 1480 0 0 0 {name=l17 lab=range}
-C {lab_pin.sym} 1520 0 0 0 {name=l18 lab=VSS}
-T {10 Ohm on} 1460 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 0 {name=l19 lab=det}
-C {lab_pin.sym} 20 290 0 0 {name=l20 lab=gate}
-C {lab_pin.sym} -20 260 0 0 {name=l21 lab=wake}
-C {lab_pin.sym} 20 260 0 0 {name=l22 lab=VSS}
-T {diode connection in Wake} -40 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=M5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 290 0 0 {name=l23 lab=gate}
-C {lab_pin.sym} 320 230 0 0 {name=l24 lab=det}
-C {lab_pin.sym} 280 260 0 0 {name=l25 lab=wake_b}
-C {lab_pin.sym} 320 260 0 0 {name=l26 lab=VDD}
-T {cancels the channel charge of M4} 260 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 260 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 230 0 0 {name=l27 lab=gate}
-C {lab_pin.sym} 620 290 0 0 {name=l28 lab=VSS}
-C {lab_pin.sym} 580 260 0 0 {name=l29 lab=cal_en_b}
-C {lab_pin.sym} 620 260 0 0 {name=l30 lab=VSS}
-T {minimum, gate to VSS when cal_en is low} 560 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 260 0 0 {name=M7 l=0.13u w=192u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 230 0 0 {name=l31 lab=rdrain}
-C {lab_pin.sym} 920 290 0 0 {name=l32 lab=VSS}
-C {lab_pin.sym} 880 260 0 0 {name=l33 lab=rgate}
-C {lab_pin.sym} 920 260 0 0 {name=l34 lab=VSS}
-T {same as M1, so rep is a low source for the divider} 860 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=M8 l=0.13u w=192u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 230 0 0 {name=l35 lab=rep}
-C {lab_pin.sym} 1220 290 0 0 {name=l36 lab=rdrain}
-C {lab_pin.sym} 1180 260 0 0 {name=l37 lab=casc}
-C {lab_pin.sym} 1220 260 0 0 {name=l38 lab=VSS}
-T {same as M2} 1160 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 260 0 0 {name=R2 w=2u l=36.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 230 0 0 {name=l39 lab=VDD}
-C {lab_pin.sym} 1500 290 0 0 {name=l40 lab=rep}
-T {same as R1} 1460 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=C3 model=cap_cmim w=54u l=54u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 490 0 0 {name=l41 lab=rgate}
-C {lab_pin.sym} 0 550 0 0 {name=l42 lab=VSS}
-T {hold equal to C1, so both gates take the same switch charge} -40 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 520 0 0 {name=M9 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 490 0 0 {name=l43 lab=rep}
-C {lab_pin.sym} 320 550 0 0 {name=l44 lab=rgate}
-C {lab_pin.sym} 280 520 0 0 {name=l45 lab=wake}
-C {lab_pin.sym} 320 520 0 0 {name=l46 lab=VSS}
-T {same as M4} 260 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 520 0 0 {name=M10 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 550 0 0 {name=l47 lab=rgate}
-C {lab_pin.sym} 620 490 0 0 {name=l48 lab=rep}
-C {lab_pin.sym} 580 520 0 0 {name=l49 lab=wake_b}
-C {lab_pin.sym} 620 520 0 0 {name=l50 lab=VDD}
-T {same as M5} 560 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 520 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 490 0 0 {name=l51 lab=rgate}
-C {lab_pin.sym} 920 550 0 0 {name=l52 lab=VSS}
-C {lab_pin.sym} 880 520 0 0 {name=l53 lab=cal_en_b}
-C {lab_pin.sym} 920 520 0 0 {name=l54 lab=VSS}
-T {same as M6} 860 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 520 0 0 {name=R3 w=1u l=230u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 490 0 0 {name=l55 lab=VDD}
-C {lab_pin.sym} 1200 550 0 0 {name=l56 lab=casc}
-T {half of VDD, 10 uA} 1160 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 520 0 0 {name=R4 w=1u l=230u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 490 0 0 {name=l57 lab=casc}
-C {lab_pin.sym} 1500 550 0 0 {name=l58 lab=casc_low}
-T {equal to R3} 1460 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 750 0 0 {name=l59 lab=casc_low}
-C {lab_pin.sym} 20 810 0 0 {name=l60 lab=VSS}
-C {lab_pin.sym} -20 780 0 0 {name=l61 lab=cal_en}
-C {lab_pin.sym} 20 780 0 0 {name=l62 lab=VSS}
-T {opens the divider when cal_en is low} -40 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 780 0 0 {name=C4 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 750 0 0 {name=l63 lab=casc}
-C {lab_pin.sym} 300 810 0 0 {name=l64 lab=VSS}
-T {1 pF decoupling} 260 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 780 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 810 0 0 {name=l65 lab=wake_b}
-C {lab_pin.sym} 620 750 0 0 {name=l66 lab=VDD}
-C {lab_pin.sym} 580 780 0 0 {name=l67 lab=wake}
-C {lab_pin.sym} 620 780 0 0 {name=l68 lab=VDD}
-T {minimum, drives switch gates only} 560 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 780 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 750 0 0 {name=l69 lab=wake_b}
-C {lab_pin.sym} 920 810 0 0 {name=l70 lab=VSS}
-C {lab_pin.sym} 880 780 0 0 {name=l71 lab=wake}
-C {lab_pin.sym} 920 780 0 0 {name=l72 lab=VSS}
-T {minimum} 860 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 780 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 810 0 0 {name=l73 lab=cal_en_b}
-C {lab_pin.sym} 1220 750 0 0 {name=l74 lab=VDD}
-C {lab_pin.sym} 1180 780 0 0 {name=l75 lab=cal_en}
-C {lab_pin.sym} 1220 780 0 0 {name=l76 lab=VDD}
-T {minimum, drives switch gates only} 1160 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 780 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 750 0 0 {name=l77 lab=cal_en_b}
-C {lab_pin.sym} 1520 810 0 0 {name=l78 lab=VSS}
-C {lab_pin.sym} 1480 780 0 0 {name=l79 lab=cal_en}
-C {lab_pin.sym} 1520 780 0 0 {name=l80 lab=VSS}
-T {minimum} 1460 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1040 0 0 {name=P1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 1010 0 0 {name=l81 lab=gate}
-C {lab_pin.sym} 0 1070 0 0 {name=l82 lab=VSS}
-T {wire estimate} -40 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 1040 0 0 {name=P2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 300 1010 0 0 {name=l83 lab=det}
-C {lab_pin.sym} 300 1070 0 0 {name=l84 lab=VSS}
-T {wire to tapdiv and comparator} 260 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1040 0 0 {name=P3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 1010 0 0 {name=l85 lab=rep}
-C {lab_pin.sym} 600 1070 0 0 {name=l86 lab=VSS}
-T {wire to tapdiv} 560 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 1040 0 0 {name=P4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 1010 0 0 {name=l87 lab=casc}
-C {lab_pin.sym} 900 1070 0 0 {name=l88 lab=VSS}
-T {wire estimate} 860 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=gate}
+C {lab_pin.sym} 300 30 0 0 {name=l4 lab=shunt}
+T {1.35 pF range shunt, about 8 dB at the gate} 260 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M1 l=0.13u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=shunt}
+C {lab_pin.sym} 620 30 0 0 {name=l6 lab=VSS}
+C {lab_pin.sym} 580 0 0 0 {name=l7 lab=range}
+C {lab_pin.sym} 620 0 0 0 {name=l8 lab=VSS}
+T {10 Ohm on} 560 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 0 {name=l9 lab=shunt}
+C {lab_pin.sym} 920 30 0 0 {name=l10 lab=VSS}
+C {lab_pin.sym} 880 0 0 0 {name=l11 lab=wake}
+C {lab_pin.sym} 920 0 0 0 {name=l12 lab=VSS}
+T {holds the shunt plate at VSS in Wake; a floating plate leaked into the held gate} 860 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M3 l=0.13u w=192u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=mid}
+C {lab_pin.sym} 1220 30 0 0 {name=l14 lab=VSS}
+C {lab_pin.sym} 1180 0 0 0 {name=l15 lab=gate}
+C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=VSS}
+T {largest gate the output match allows; 145 uA (tt), IC near 0.2, for E / sigma} 1160 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M4 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 230 0 0 {name=l17 lab=load}
+C {lab_pin.sym} 20 290 0 0 {name=l18 lab=mid}
+C {lab_pin.sym} -20 260 0 0 {name=l19 lab=casc}
+C {lab_pin.sym} 20 260 0 0 {name=l20 lab=VSS}
+T {cascode, an eighth of M3, since its drain loads the load node and 48 um held det to a 3 ns pole} -40 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 260 0 0 {name=R1 w=1u l=53u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 230 0 0 {name=l21 lab=VDD}
+C {lab_pin.sym} 300 290 0 0 {name=l22 lab=top}
+T {14 k: with M5, k I R near 1.3 V at ss_hot in E = k (A / n UT)^2 / 4 * I R} 260 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 260 0 0 {name=R2 w=2u l=5.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 230 0 0 {name=l23 lab=top}
+C {lab_pin.sym} 600 290 0 0 {name=l24 lab=load}
+T {0.74 k: load sits 0.1 V under the gate, so det clears M15} 560 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 260 0 0 {name=M5 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 230 0 0 {name=l25 lab=pload_src}
+C {lab_pin.sym} 920 290 0 0 {name=l26 lab=top}
+C {lab_pin.sym} 880 260 0 0 {name=l27 lab=pload_held}
+C {lab_pin.sym} 920 260 0 0 {name=l28 lab=VDD}
+T {carries 60% of the current beside R1, so R1 and E grow at the same headroom} 860 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 260 0 0 {name=R3 w=2u l=11u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 230 0 0 {name=l29 lab=VDD}
+C {lab_pin.sym} 1200 290 0 0 {name=l30 lab=pload_src}
+T {1.5 k: M5's noise about a tenth of M3's shot noise, and top pulls its held gate less} 1160 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M6 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 490 0 0 {name=l31 lab=top}
+C {lab_pin.sym} 20 550 0 0 {name=l32 lab=gate}
+C {lab_pin.sym} -20 520 0 0 {name=l33 lab=wake}
+C {lab_pin.sym} 20 520 0 0 {name=l34 lab=VSS}
+T {diode connection in Wake; wide so the gate settles from VSS within Wake at ss_cold} -40 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 520 0 0 {name=M7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 490 0 0 {name=l35 lab=gate}
+C {lab_pin.sym} 320 550 0 0 {name=l36 lab=gate}
+C {lab_pin.sym} 280 520 0 0 {name=l37 lab=wake_b}
+C {lab_pin.sym} 320 520 0 0 {name=l38 lab=VSS}
+T {half-size dummy} 260 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 520 0 0 {name=M8 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 490 0 0 {name=l39 lab=gate}
+C {lab_pin.sym} 620 550 0 0 {name=l40 lab=VSS}
+C {lab_pin.sym} 580 520 0 0 {name=l41 lab=cal_en_b}
+C {lab_pin.sym} 620 520 0 0 {name=l42 lab=VSS}
+T {parks the gate; long, for low leakage} 560 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 520 0 0 {name=M9 l=0.13u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 490 0 0 {name=l43 lab=rmid}
+C {lab_pin.sym} 920 550 0 0 {name=l44 lab=VSS}
+C {lab_pin.sym} 880 520 0 0 {name=l45 lab=rgate}
+C {lab_pin.sym} 920 520 0 0 {name=l46 lab=VSS}
+T {half of M3 in width and current; a quarter doubled the replica's noise} 860 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 520 0 0 {name=M10 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 490 0 0 {name=l47 lab=rload}
+C {lab_pin.sym} 1220 550 0 0 {name=l48 lab=rmid}
+C {lab_pin.sym} 1180 520 0 0 {name=l49 lab=rcasc}
+C {lab_pin.sym} 1220 520 0 0 {name=l50 lab=VSS}
+T {half of M4} 1160 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=R4 w=1u l=53u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 750 0 0 {name=l51 lab=VDD}
+C {lab_pin.sym} 0 810 0 0 {name=l52 lab=rtop_a}
+T {R4 and R11 in series are twice R1, from the same unit} -40 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 780 0 0 {name=R11 w=1u l=53u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 750 0 0 {name=l53 lab=rtop_a}
+C {lab_pin.sym} 300 810 0 0 {name=l54 lab=rtop}
+T {second unit of R1} 260 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 780 0 0 {name=R5 w=2u l=5.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 750 0 0 {name=l55 lab=rtop}
+C {lab_pin.sym} 600 810 0 0 {name=l56 lab=rload_a}
+T {R5 and R12 are twice R2} 560 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 780 0 0 {name=R12 w=2u l=5.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 750 0 0 {name=l57 lab=rload_a}
+C {lab_pin.sym} 900 810 0 0 {name=l58 lab=rload}
+T {second unit of R2} 860 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 780 0 0 {name=M39 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 750 0 0 {name=l59 lab=rpload_src}
+C {lab_pin.sym} 1220 810 0 0 {name=l60 lab=rtop}
+C {lab_pin.sym} 1180 780 0 0 {name=l61 lab=pload_held}
+C {lab_pin.sym} 1220 780 0 0 {name=l62 lab=VDD}
+T {half of M5 on its held gate, so rload sits at the level of load and follows VDD as load does} 1160 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=R13 w=2u l=11u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1010 0 0 {name=l63 lab=VDD}
+C {lab_pin.sym} 0 1070 0 0 {name=l64 lab=rpload_a}
+T {R13 and R14 are twice R3} -40 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 1040 0 0 {name=R14 w=2u l=11u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 1010 0 0 {name=l65 lab=rpload_a}
+C {lab_pin.sym} 300 1070 0 0 {name=l66 lab=rpload_src}
+T {second unit of R3} 260 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1040 0 0 {name=C3 model=cap_cmim w=12.5u l=12.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1010 0 0 {name=l67 lab=VDD}
+C {lab_pin.sym} 600 1070 0 0 {name=l68 lab=rload}
+T {0.23 pF filters the replica; 0.43 pF left rload 0.3 mV off load 20 ns after a 3 mV supply dip} 560 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 1040 0 0 {name=C4 model=cap_cmim w=40.8u l=40.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 1010 0 0 {name=l69 lab=rgate}
+C {lab_pin.sym} 900 1070 0 0 {name=l70 lab=VSS}
+T {2.5 pF, a little over half of C1, so a supply dip moves rgate as it moves the gate} 860 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1040 0 0 {name=M11 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1010 0 0 {name=l71 lab=rtop}
+C {lab_pin.sym} 1220 1070 0 0 {name=l72 lab=rgate}
+C {lab_pin.sym} 1180 1040 0 0 {name=l73 lab=wake}
+C {lab_pin.sym} 1220 1040 0 0 {name=l74 lab=VSS}
+T {half of M6} 1160 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 0 {name=l75 lab=rgate}
+C {lab_pin.sym} 20 1330 0 0 {name=l76 lab=rgate}
+C {lab_pin.sym} -20 1300 0 0 {name=l77 lab=wake_b}
+C {lab_pin.sym} 20 1300 0 0 {name=l78 lab=VSS}
+T {half of M7} -40 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1300 0 0 {name=M13 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1270 0 0 {name=l79 lab=rgate}
+C {lab_pin.sym} 320 1330 0 0 {name=l80 lab=VSS}
+C {lab_pin.sym} 280 1300 0 0 {name=l81 lab=cal_en_b}
+C {lab_pin.sym} 320 1300 0 0 {name=l82 lab=VSS}
+T {parks rgate as M8 parks the gate} 260 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1300 0 0 {name=M14 l=0.13u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1270 0 0 {name=l83 lab=det}
+C {lab_pin.sym} 620 1330 0 0 {name=l84 lab=VSS}
+C {lab_pin.sym} 580 1300 0 0 {name=l85 lab=load}
+C {lab_pin.sym} 620 1300 0 0 {name=l86 lab=det}
+T {det follower, own n-well; wide for gm at 65 uA, 0.9 k out at ss_hot} 560 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1300 0 0 {name=M15 l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1270 0 0 {name=l87 lab=VDD}
+C {lab_pin.sym} 920 1330 0 0 {name=l88 lab=det}
+C {lab_pin.sym} 880 1300 0 0 {name=l89 lab=pfol}
+C {lab_pin.sym} 920 1300 0 0 {name=l90 lab=VDD}
+T {65 uA (tt); saturated with det at 0.9 V at ss_cold} 860 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1300 0 0 {name=M16 l=0.13u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1270 0 0 {name=l91 lab=rep}
+C {lab_pin.sym} 1220 1330 0 0 {name=l92 lab=VSS}
+C {lab_pin.sym} 1180 1300 0 0 {name=l93 lab=rload}
+C {lab_pin.sym} 1220 1300 0 0 {name=l94 lab=rep}
+T {same as M14} 1160 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=M17 l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 0 {name=l95 lab=VDD}
+C {lab_pin.sym} 20 1590 0 0 {name=l96 lab=rep}
+C {lab_pin.sym} -20 1560 0 0 {name=l97 lab=pfol}
+C {lab_pin.sym} 20 1560 0 0 {name=l98 lab=VDD}
+T {same as M15} -40 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1560 0 0 {name=M18 l=0.3u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1530 0 0 {name=l99 lab=VDD}
+C {lab_pin.sym} 320 1590 0 0 {name=l100 lab=pfol}
+C {lab_pin.sym} 280 1560 0 0 {name=l101 lab=pfol}
+C {lab_pin.sym} 320 1560 0 0 {name=l102 lab=VDD}
+T {1/16 of M15} 260 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 1560 0 0 {name=R6 w=0.5u l=346u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1530 0 0 {name=l103 lab=pfol}
+C {lab_pin.sym} 600 1590 0 0 {name=l104 lab=pfol_foot}
+T {180 k, 4 uA} 560 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1560 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1530 0 0 {name=l105 lab=pfol_foot}
+C {lab_pin.sym} 920 1590 0 0 {name=l106 lab=VSS}
+C {lab_pin.sym} 880 1560 0 0 {name=l107 lab=cal_en}
+C {lab_pin.sym} 920 1560 0 0 {name=l108 lab=VSS}
+T {opens the reference when cal_en is low} 860 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1560 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1530 0 0 {name=l109 lab=VDD}
+C {lab_pin.sym} 1220 1590 0 0 {name=l110 lab=pfol}
+C {lab_pin.sym} 1180 1560 0 0 {name=l111 lab=cal_en}
+C {lab_pin.sym} 1220 1560 0 0 {name=l112 lab=VDD}
+T {parks the follower sources off} 1160 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=M21 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 0 {name=l113 lab=pref_src}
+C {lab_pin.sym} 20 1850 0 0 {name=l114 lab=pload}
+C {lab_pin.sym} -20 1820 0 0 {name=l115 lab=pload}
+C {lab_pin.sym} 20 1820 0 0 {name=l116 lab=VDD}
+T {a quarter of M5} -40 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 1820 0 0 {name=R7 w=0.5u l=11u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 1790 0 0 {name=l117 lab=VDD}
+C {lab_pin.sym} 300 1850 0 0 {name=l118 lab=pref_src}
+T {four times R3} 260 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 1820 0 0 {name=R8 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1790 0 0 {name=l119 lab=pload}
+C {lab_pin.sym} 600 1850 0 0 {name=l120 lab=pload_foot}
+T {21 k, 20 uA, so pload_held settles early in Wake} 560 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1820 0 0 {name=M22 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1790 0 0 {name=l121 lab=pload_foot}
+C {lab_pin.sym} 920 1850 0 0 {name=l122 lab=VSS}
+C {lab_pin.sym} 880 1820 0 0 {name=l123 lab=cal_en}
+C {lab_pin.sym} 920 1820 0 0 {name=l124 lab=VSS}
+T {opens the reference when cal_en is low} 860 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1820 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1790 0 0 {name=l125 lab=VDD}
+C {lab_pin.sym} 1220 1850 0 0 {name=l126 lab=pload}
+C {lab_pin.sym} 1180 1820 0 0 {name=l127 lab=cal_en}
+C {lab_pin.sym} 1220 1820 0 0 {name=l128 lab=VDD}
+T {parks pload} 1160 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2050 0 0 {name=l129 lab=pload}
+C {lab_pin.sym} 20 2110 0 0 {name=l130 lab=pload_held}
+C {lab_pin.sym} -20 2080 0 0 {name=l131 lab=wake}
+C {lab_pin.sym} 20 2080 0 0 {name=l132 lab=VSS}
+T {samples the bias in Wake; mirrored live, the reference's noise doubled det's} -40 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2080 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2050 0 0 {name=l133 lab=pload_held}
+C {lab_pin.sym} 320 2110 0 0 {name=l134 lab=pload_held}
+C {lab_pin.sym} 280 2080 0 0 {name=l135 lab=wake_b}
+C {lab_pin.sym} 320 2080 0 0 {name=l136 lab=VSS}
+T {half-size dummy} 260 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 2080 0 0 {name=C5 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 2050 0 0 {name=l137 lab=VDD}
+C {lab_pin.sym} 600 2110 0 0 {name=l138 lab=pload_held}
+T {0.22 pF hold} 560 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2080 0 0 {name=M26 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2050 0 0 {name=l139 lab=pload_held}
+C {lab_pin.sym} 920 2110 0 0 {name=l140 lab=VSS}
+C {lab_pin.sym} 880 2080 0 0 {name=l141 lab=cal_en_b}
+C {lab_pin.sym} 920 2080 0 0 {name=l142 lab=VSS}
+T {parks M5 on: it pulls top up hard at start-up, while the parked cascode blocks any current} 860 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 2080 0 0 {name=R9 w=0.5u l=22u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 2050 0 0 {name=l143 lab=VDD}
+C {lab_pin.sym} 1200 2110 0 0 {name=l144 lab=casc_src}
+T {twice R7} 1160 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2340 0 0 {name=M41 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2310 0 0 {name=l145 lab=casc_src}
+C {lab_pin.sym} 20 2370 0 0 {name=l146 lab=casc_feed}
+C {lab_pin.sym} -20 2340 0 0 {name=l147 lab=pload_held}
+C {lab_pin.sym} 20 2340 0 0 {name=l148 lab=VDD}
+T {half of M21 on the held gate; fed from VDD through a resistor, casc followed the supply and the cascode passed it to load} -40 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2340 0 0 {name=M27 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2310 0 0 {name=l149 lab=casc}
+C {lab_pin.sym} 320 2370 0 0 {name=l150 lab=casc_feed}
+C {lab_pin.sym} 280 2340 0 0 {name=l151 lab=cal_en_b}
+C {lab_pin.sym} 320 2340 0 0 {name=l152 lab=VDD}
+T {opens the bias when cal_en is low} 260 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2340 0 0 {name=M28 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2310 0 0 {name=l153 lab=casc}
+C {lab_pin.sym} 620 2370 0 0 {name=l154 lab=casc_mid}
+C {lab_pin.sym} 580 2340 0 0 {name=l155 lab=casc}
+C {lab_pin.sym} 620 2340 0 0 {name=l156 lab=VSS}
+T {sized with M4 so that mid sits 0.14 V up at tt} 560 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2340 0 0 {name=M29 l=1u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2310 0 0 {name=l157 lab=casc_mid}
+C {lab_pin.sym} 920 2370 0 0 {name=l158 lab=VSS}
+C {lab_pin.sym} 880 2340 0 0 {name=l159 lab=casc}
+C {lab_pin.sym} 920 2340 0 0 {name=l160 lab=VSS}
+T {in triode; puts mid 0.09 to 0.14 V above VSS, following M3's saturation voltage} 860 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2340 0 0 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2310 0 0 {name=l161 lab=casc}
+C {lab_pin.sym} 1220 2370 0 0 {name=l162 lab=VSS}
+C {lab_pin.sym} 1180 2340 0 0 {name=l163 lab=cal_en_b}
+C {lab_pin.sym} 1220 2340 0 0 {name=l164 lab=VSS}
+T {parks casc} 1160 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2600 0 0 {name=R10 w=0.5u l=22u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2570 0 0 {name=l165 lab=VDD}
+C {lab_pin.sym} 0 2630 0 0 {name=l166 lab=rcasc_src}
+T {same as R9} -40 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2600 0 0 {name=M42 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2570 0 0 {name=l167 lab=rcasc_src}
+C {lab_pin.sym} 320 2630 0 0 {name=l168 lab=rcasc_feed}
+C {lab_pin.sym} 280 2600 0 0 {name=l169 lab=pload_held}
+C {lab_pin.sym} 320 2600 0 0 {name=l170 lab=VDD}
+T {same as M41} 260 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2600 0 0 {name=M31 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2570 0 0 {name=l171 lab=rcasc}
+C {lab_pin.sym} 620 2630 0 0 {name=l172 lab=rcasc_feed}
+C {lab_pin.sym} 580 2600 0 0 {name=l173 lab=cal_en_b}
+C {lab_pin.sym} 620 2600 0 0 {name=l174 lab=VDD}
+T {same as M27} 560 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2600 0 0 {name=M32 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2570 0 0 {name=l175 lab=rcasc}
+C {lab_pin.sym} 920 2630 0 0 {name=l176 lab=rcasc_mid}
+C {lab_pin.sym} 880 2600 0 0 {name=l177 lab=rcasc}
+C {lab_pin.sym} 920 2600 0 0 {name=l178 lab=VSS}
+T {own stack for the replica; sharing casc let the RF steps on mid kick rload} 860 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2600 0 0 {name=M33 l=1u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2570 0 0 {name=l179 lab=rcasc_mid}
+C {lab_pin.sym} 1220 2630 0 0 {name=l180 lab=VSS}
+C {lab_pin.sym} 1180 2600 0 0 {name=l181 lab=rcasc}
+C {lab_pin.sym} 1220 2600 0 0 {name=l182 lab=VSS}
+T {same as M29} 1160 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=M34 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2830 0 0 {name=l183 lab=rcasc}
+C {lab_pin.sym} 20 2890 0 0 {name=l184 lab=VSS}
+C {lab_pin.sym} -20 2860 0 0 {name=l185 lab=cal_en_b}
+C {lab_pin.sym} 20 2860 0 0 {name=l186 lab=VSS}
+T {parks rcasc} -40 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2860 0 0 {name=M35 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2830 0 0 {name=l187 lab=VDD}
+C {lab_pin.sym} 320 2890 0 0 {name=l188 lab=wake_b}
+C {lab_pin.sym} 280 2860 0 0 {name=l189 lab=wake}
+C {lab_pin.sym} 320 2860 0 0 {name=l190 lab=VDD}
+T {minimum, drives switch gates only} 260 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2860 0 0 {name=M36 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2830 0 0 {name=l191 lab=wake_b}
+C {lab_pin.sym} 620 2890 0 0 {name=l192 lab=VSS}
+C {lab_pin.sym} 580 2860 0 0 {name=l193 lab=wake}
+C {lab_pin.sym} 620 2860 0 0 {name=l194 lab=VSS}
+T {minimum} 560 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2860 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 2830 0 0 {name=l195 lab=VDD}
+C {lab_pin.sym} 920 2890 0 0 {name=l196 lab=cal_en_b}
+C {lab_pin.sym} 880 2860 0 0 {name=l197 lab=cal_en}
+C {lab_pin.sym} 920 2860 0 0 {name=l198 lab=VDD}
+T {minimum, drives switch gates only} 860 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2860 0 0 {name=M38 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2830 0 0 {name=l199 lab=cal_en_b}
+C {lab_pin.sym} 1220 2890 0 0 {name=l200 lab=VSS}
+C {lab_pin.sym} 1180 2860 0 0 {name=l201 lab=cal_en}
+C {lab_pin.sym} 1220 2860 0 0 {name=l202 lab=VSS}
+T {minimum} 1160 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3120 0 0 {name=P1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 3090 0 0 {name=l203 lab=gate}
+C {lab_pin.sym} 0 3150 0 0 {name=l204 lab=VSS}
+T {wire estimate} -40 3170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 3120 0 0 {name=P2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 300 3090 0 0 {name=l205 lab=det}
+C {lab_pin.sym} 300 3150 0 0 {name=l206 lab=VSS}
+T {wire to tapdiv and comparator} 260 3170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 3120 0 0 {name=P3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 600 3090 0 0 {name=l207 lab=rep}
+C {lab_pin.sym} 600 3150 0 0 {name=l208 lab=VSS}
+T {wire to tapdiv and comparator} 560 3170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 3120 0 0 {name=P4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 900 3090 0 0 {name=l209 lab=load}
+C {lab_pin.sym} 900 3150 0 0 {name=l210 lab=VSS}
+T {wire estimate} 860 3170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 3120 0 0 {name=P5 model=cparasitic C=2.5f spiceprefix=X}
+C {lab_pin.sym} 1200 3090 0 0 {name=l211 lab=rload}
+C {lab_pin.sym} 1200 3150 0 0 {name=l212 lab=VSS}
+T {half of P4} 1160 3170 0 0 0.2 0.2 {}

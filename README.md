@@ -3,14 +3,24 @@
 Prephase is a 19 to 21 GHz, 6-bit digital step attenuator for the receive channels of a phased-array beamformer, on IHP SG13G2. Six switched resistive cells give 0 to 31.5 dB in 0.5 dB steps. Every cell carries a tail capacitor in its shunt branch, which holds the insertion phase of all 64 states within a few degrees of the reference state. At power-up an envelope detector on the output, a tap divider and an auto-zeroed comparator compare the 8 and 16 dB bits with the smaller bits, and a successive-approximation search in SystemVerilog sets the 3-bit shunt trim of each.
 
 ```
-RFIN -L1- pi16 -L2- bt1 -L3- bt4 -L4- bt05 -L5- pi8 -L6- bt2 -L7- RFOUT
-                                                                   |
-                                        detector (det, rep) -------+
-                                              |
-                                tapdiv (tap) -+- comparator -> cmp -> prephase_cal
+RFIN -+- L1 - pi16 - L2 - bt1 - L3 - bt4 - L4 - bt05 - L5 - pi8 - L6 - bt2 - L7 -+- RFOUT
+      |                                                                         |
+     Lin                                                                  Lout  |
+      |                                                                     |   |
+     VSS                                                                   VSS  |
+                                                                                |
+   detector: common source under a cascode, gate held on its coupling cap ------+
+             replica with its load cap to VDD, pMOS followers
+                 | det              | rep
+                 +--- tapdiv -------+
+                 |     | tap        |
+   comparator:  det   held tap on 1.9 pF returned to rep
+                preamplifier, offset stored at its output, StrongARM, SR latch
+                 |
+                cmp -> prephase_cal -> att_q, trims, cal_en, wake, nulling, hold, range, latch
 ```
 
-The matching inductors L1 to L7 are lumped models with Q = 10 at 20 GHz and sit outside the core.
+The matching inductors L1 to L7 and the port returns Lin and Lout (1.7 nH to VSS, which hold the line at 0 V when the ports are AC-coupled) are lumped models with Q = 10 at 20 GHz and sit outside the core.
 
 ## Results
 
@@ -51,6 +61,7 @@ Rows still open, with their reasons, are in `signoff/pending`, which CI prints.
 | `make main` | Main job at typical: the full power-up calibration of the whole circuit from reset (mode 0, transistors, about an hour on one core), then the S-parameters of all 64 states, with their figures printed |
 | `make check` | The project's tests, then `signoff run` on every configuration in `signoff/`, then `signoff/pending`. `.ci/run` calls this |
 | `make test` | The project's own tests alone (measurements, bench arithmetic, logic) |
+| `make accuracy` | The first decision of the calibrate transient at CI's solver settings and again at a tenth of the tolerance with half the time step, which must agree within 41 uV at the latch (about an hour of CPU, outside CI) |
 | `signoff sim signoff/prephase.toml BENCH --corner tt` | One bench at one corner, while designing |
 
 Sign-off is the `signoff` command installed on the machine. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
@@ -75,16 +86,16 @@ The project needs `signoff`, ngspice 45 with XSPICE and d_cosim, Icarus Verilog 
 
 ## Calibration
 
-The search runs the 8 dB bit first and then the 16 dB bit, 34 clocks each, so a full calibration takes 68 clocks (680 ns at 100 MHz). Each search starts with Wake, which connects the detector's gate bias with the range switch in its new position. Three decisions follow, MSB first, each of Null (all bits on), Ref (the smaller bits) and Test (the bit under search). In Test, arm a of the Pi under search takes the trial code and arm b one code less, so the search rounds to the nearest code. The comparator latches at the falling edge in the middle of the second Test clock, and the logic reads it at the next rising edge.
+The search runs the 8 dB bit first and then the 16 dB bit, 37 clocks each, so a full calibration takes 74 clocks (740 ns at 100 MHz). Each search starts with Wake, which connects the detector's gate bias with the range switch in its new position. Three decisions follow, MSB first, each of Null (all bits on), Ref (the smaller bits) and Test (the bit under search). In Test, arm a of the Pi under search takes the trial code and arm b one code less, so the search rounds to the nearest code.
 
-| Step | Clocks | att_q | wake | null | track |
+| Step | Clocks | att_q | wake | nulling | hold |
 |---|---|---|---|---|---|
-| Wake | 4 | 63 | 1 | 1 | 1 |
-| Null | 4 | 63 | 0 | 1 | 1 |
-| Ref | 4 | 15 (8 dB search) or 31 (16 dB search) | 0 | 0 | 1 |
-| Test | 2 | 16 or 32 | 0 | 0 | 0 |
+| Wake | 4 | 63 | 1 | 1 | 0 |
+| Null | 4 | 63 | 0 | 1, falls 15 ns before Ref | 1 from 15 ns to 5 ns before Ref |
+| Ref | 4 | 15 (8 dB search) or 31 (16 dB search) | 0 | 0 | 1 from 5 ns before Test |
+| Test | 3 | 16 or 32 | 0 | 0 | 1 |
 
-`range` is high through the 8 dB search. Null and Ref last four clocks, not the three and two first planned, because the tap sees about 5 kOhm into the comparator's 1.2 pF hold and needs 40 ns to settle within 0.7%.
+`hold` high opens the tap's hold switch. In Null the hold opens at the falling clock edge at which `nulling` falls, while the clamps on the offset storage stay on until `hold` falls again 10 ns later. Delay stages close the switch just after the clamps release, so the switch's pedestal is stored with the preamplifier's offset. The hold opens again at the falling edge before Test, at nearly the same voltage, and the pedestal cancels. `latch` rises at the falling edge in the third Test clock, 25 ns into Test, and falls at the next rising edge, where the logic reads `cmp`. `range` is high through the 8 dB search. Every control edge comes from a clock edge through flip-flops of `prephase_cal`.
 
 ## Tree
 

@@ -20,6 +20,21 @@ found the entry says so, and the row it touches stands in `signoff/pending`.
 - **The 1 kOhm return between the coupling capacitors made a line disturbance worse.** Its 4.6 ns high-pass is slower than the 3 ns disturbance. A 100 mV, 3 ns pulse on rf moved det by 35.6 mV 15 ns later, against 11.9 mV with a single capacitor.
 - **The first detector missed its envelope and settling rows.** With the load at 3.4 kOhm and the device at L = 0.13 um, the output resistance of the device halves the load, which left 4.5 to 6.6 mV of envelope against 12 mV. The tap settled in 36 to 46 ns against 10 ns, since it sees about 4.4 kOhm into 1.2 pF.
 
+## Detector with followers, rebuilt
+
+These came up while the detector was rebuilt as a common source near an inversion coefficient of 0.2 with a pMOS source beside its load, a replica and pMOS followers. Figures are from the detector, divider and supply benches.
+
+- **The replica did not follow the supply as the detector did.** The cascode biases were fed from VDD through resistors, and the replica was not a scaled copy of the main path (no pMOS source, its own load), so a 3 mV dip moved det by -0.46 mV and rep by -1.13 mV (supply_shift_uv 614.5 at tt). rgate also took 2.5 times the supply coupling that gate did. The replica is now a half copy with its own pMOS source on the shared held bias, both cascode stacks are fed by pMOS devices on that bias, and the replica's gate cap was sized against the main gate's coupling. supply_shift_uv is 59.8 to 94.3 uV over the corners.
+- **The replica's load cap split between VDD and VSS tracked the supply differently at each corner.** load follows VDD by 57% to 75% over the corners, which left up to -40 uV at ss_cold. One smaller cap to VDD replaced the pair.
+- **A cascode gate sampled in Wake tracked well but added held nodes.** Every .noise deck would have had to bleed them, so the pMOS feed was kept instead.
+- **The supply row at ss_cold sat at 101 uV.** Growing the replica's gate cap from 39.5 um to 40.8 um square brought it to 94.3 uV, with det and rep still within 30 uV of each other.
+- **reltol 1e-4 misread the law exponents.** Charge pumped into the held gates moved exp_8 from 0.76 to 0.97 and exp_16 from 0.96 to 1.06 when the step cap was halved. At reltol 1e-5 both stay within 0.01, so the detector and divider benches run there.
+- **The detector bench took 534 s of CPU at tt.** The comparator triples the cost of each step, and KLU and reltol 1e-3 did not help. Two short transients, each starting from the Wake operating point, take 171 to 188 s.
+- **det and the tap settle in 11 to 14 ns at tt, ss_hot and ss_cold against 10 ns (three attempts).** A 48 um cascode with 4 um divider units gave 15 ns, a 24 um cascode with 8 um units 11 to 12 ns (kept), and a 16 um cascode 11 ns with less envelope and more noise. What is left is a 2.6 ns tail on det itself, not the hold. Not fixed; the row stands in `signoff/pending`.
+- **Decision noise is 3.0 to 3.4% of E at tt and ss_hot against the 2.5% we hold.** The replica's noise through rep is about as large as the main path's (390 and 400 uV through the 5 ns band). A 1.5 pF load cap on the replica cut rep's noise to 226 uV but broke the supply tracking (-217 uV at ss_cold). Without the replica the main path alone gives 2.3 to 2.4%. Not fixed.
+- **Divider levels shorter than 30 ns biased the share.** The replica's slow tail moved it from 0.8837 to 0.8916. The divider bench holds each level long enough.
+- **The settling script passed a flat record.** Floating-point residue read as a step. It now fails on a step under 1 mV.
+
 ## Comparator
 
 - **Swapped drain labels inverted cmp.** The second stage's drains were relabelled.
@@ -32,6 +47,33 @@ found the entry says so, and the row it touches stands in `signoff/pending`.
 - **A second pass traded one corner for another.** Releasing the input clamps 11 ns into Null stored their kT/C on the offset-storage capacitors and cut the noise estimate from 284 to 169 uV, and a hold window 20 ns into Null fixed ff_cold. Both windows come from RC delays, which at ss_cold open too late, so ss_cold resolved 575 uV and two of five mismatch samples failed. We kept the first pass. A window timed from the clock is the likely fix.
 
 - **The comparator decided wrongly inside the analog top although its own bench resolved 100 uV.** With the real divider the tap sees about 5 kOhm, not the bench's 2 kOhm. The null window, which reopened the hold switch for about a nanosecond when null fell, kicked the tap by tens of millivolts, and the clamps released while det was already moving toward the Ref state, because Null ended on the same clock edge as the switch gates. Half a trim step (0.15 dB at about 23 mV of envelope) decided 0 both ways, an offset near 5 mV. Null now ends at the falling edge half a clock before Ref, the null window is gone, and the nMOS dummy of the hold switch is 7.8 um, set so that half a trim step decides both ways at typical. This was set at one corner and one level, so the corners and mismatch stay open.
+
+## Comparator with the tap held on rep
+
+These came up while the comparator was rebuilt with its hold returned to rep, no input capacitors and offset storage at the preamplifier's output. The figures are from the comparator bench with a front end of two pMOS followers and a 3 kOhm string standing in for the detector and divider.
+
+- **The pedestal was not stored when the clamps released a few gate delays after the hold opened.** The hold's pedestal reaches the storage capacitors only through the preamplifier's 4 to 6 ns band, so a release a few gate delays later stores almost none of it. At tt the decision carried about 0.96 mV of offset. The clamps now stay on until the hold closes again, 10 ns after it opened, which stores 85 to 90% of the pedestal. A small latch in the comparator, set by `nulling`, holds the clamps until `hold` falls, and nine delay stages make the hold switch close after the clamps release. The null samples of det and of the held tap are then 10 ns apart, so their detector noise no longer cancels.
+- **The storage capacitors loaded the preamplifier in Null.** Clamped, they set a 21 ns output pole, which carried 0.4 to 1 mV from one decision into the next. They are 0.12 pF, and the band capacitor is switched in only outside Null.
+- **The hold switch kicked rep and det through the tap and the divider.** Tens of millivolts were left, and their tail was stored. Tap-side dummies now take the tap side's share of the channel charge.
+- **A 3 pF hold did not track within Null.** The held tap tracks for 25 ns in Null, and with rep's follower in its path the time constant was 5.8 ns, which left 1 to 2% of E. The hold is 1.9 pF.
+- **The hold switch had a dead zone near 0.55 V at ss_cold.** At L = 0.13 um it showed 720 Ohm there. At L = 0.25 um it shows 280 Ohm.
+- **The input device coupled det's Test step into the floating hold node.** The 80u/0.4u pair moved the hold by 0.15 to 0.2 mV at 25 mV of envelope. The pair is 64u/0.25u.
+- **The noise run found the clamp latch half set.** The operating point left the clamps half on and the gain at 1.3. The noise run keeps `hold` low, which clears the latch.
+- **The switch of the band capacitor added wideband noise.** The switches are wider.
+- **A band capacitor on one side only flipped every decision.** The StrongARM's 0.3 V common-mode kickback became a differential kick through the one switched side, and cmp stayed low. Crossed twin capacitors make it symmetric. A first symmetric version left floating nodes with no operating point and its switch sat off.
+- **The clamp release and the hold's closing were 21 ps apart.** More delay stages in the hold path give 72 to 185 ps over the corners.
+- **The first preamplifier drew 160 to 200 uA at ff_cold.** Its resistor-referenced bias moves about 1.6 times between ss_hot and ff_cold. It was resized, and ff_cold draws 146 uA against the 150 uA budget.
+
+## Comparator bench on the real front end
+
+- **The port level was set with wake high.** The wake switch loads the detector gate at 20 GHz, so E came out 1.4 times too large. With wake low, AC had no operating point at ss_cold and a false one at ss_hot. The bench now reads the port amplitude from a short transient after a 2 ns Wake.
+- **The transient's operating point took wake's DC value of 0,** which left the gates floating at the start. wake's DC value is high.
+- **The null term counted rep's own movement.** Taking the tap at 25 ns and det at 35 ns into Null added up to 245 uV of rep's drift. Since the hold returns to rep, the terms are (tap - rep) and (rep - det).
+- **Steps of 0.6 to 0.8% of E were too small.** The shift after Wake reversed the two steps at ss_hot, and at tt one decision sat 1 uV from the trip point. Steps are 3% of E and the trip point is read from the StrongARM inputs.
+- **The 5 ps cap is a compromise.** With reltol 1e-3, det's null level drifts about 3 uV/ns at a 5 ps cap and 0.12 mV/ns at 2.5 ps, which made a false trip of -618 uV instead of -179 uV at tt. reltol 1e-5 moved the trip by 23 uV at 1.6 times the CPU. A run costs 6 to 7 minutes of CPU.
+- **A ramp of +-4 mV on the StrongARM inputs was too narrow for one mismatch sample.** Its latch offset fell outside and voided the run. The ramp is +-8 mV.
+- **det's Ref to Test step couples into the held node through the input device's gate capacitance** (5.3% of det's step, about +280 uV at 55 mV of E), and an opposite offset of similar size appears only with the 20 GHz tone present, not yet explained. A 32 fF neutralising pair removed the coupling on a DC stand-in but moved the trip from +38 to +294 uV with RF, so it was not adopted.
+- **One of five mismatch samples resolves 419 uV against 410 uV.** The bench adds the StrongARM's own offset, read from one ramp direction, with either sign. Added with its sign the same sample gives 82 uV. A second ramp from the other side would settle which reading holds. Not done; the row stands in `signoff/pending`.
 
 ## Logic and benches
 
@@ -47,3 +89,15 @@ found the entry says so, and the row it touches stands in `signoff/pending`.
 - **The whole-circuit transient took over 90 minutes.** With gear at reltol 1e-4 ngspice took about 1 ps steps, 10 ms each. Trapezoidal steps at reltol 1e-3 take about 1.6 ps, and the two-inverter switch driver removed 72 transistors.
 - **The noise estimate first saw a diode-connected detector.** With wake high in the .noise run, det showed 170 Ohm. The run keeps wake low, so the gate reaches its held bias through the off switches' leakage, as after Wake.
 - **The noise current's time points collided.** Rounding to four digits made two points equal past 1000 ns. Times are written to the picosecond.
+- **The logic bench saw a false hold edge at time zero.** Flip-flops held in reset from time zero stay unknown in Icarus until the first clock. The bench starts with reset high and drops it at 2 ns.
+- **The whole-circuit bench read cmp 1 ns before the logic did.** It could then disagree with the codes that the logic kept. It reads cmp at the logic's edge and checks the decisions against the codes.
+- **Gear integration read the envelope 14% low.** At a 2.5 ps step gear damps the 20 GHz tone. The long transients use trapezoidal steps.
+
+## Closing the loop at typical
+
+These came up on the amended calibration path (port returns, buffered detector, hold on rep) in the whole circuit at typical.
+
+- **The 16 dB search still decided against the RF (first attempt on the amended path).** trim16 at tt with reltol 2e-3 and 2.5 ps trapezoidal steps kept its first two trials (decisions 1 1 0, code 6, 16.74 dB, 0.74 dB off, where code 4 gives 16.13 dB). A rerun of that transient without noise showed the Test state reading more envelope than the Ref state (the change of (det - rep) from Null was 46.1 mV in Test and 43.8 mV in Ref), while RFOUT carried 0.65 dB less RF in Test than in Ref, as the S-parameters say.
+- **The held gate's drift was not the cause there.** On the detector and divider alone, driven from a behavioural source through 50 Ohm with the RF stepped through null, Ref and Test twice, trapezoidal at 2.5 ps, E drifted 19 mV in 110 ns at reltol 2e-3, 0.98 mV at 3e-4, 336 uV at 1e-4 and 8 uV at 1e-5 (gear: 27 mV at 2e-3, 211 uV at 1e-4), and at 1e-5 the Test to Ref ratio of envelope changes was 0.87204, against 0.87172 at 1e-6, 0.87206 at half the step and 0.8701 at a 5 ps step. The block benches on behavioural sources therefore run at 1e-5. In the whole circuit, driven by the chain, the same decision at 2e-3 and at 1e-5 gave det and the held tap within 3 uV of each other at every sample, so the long transients keep 2e-3.
+- **reltol 1e-5 made the whole circuit twelve times slower.** ngspice sets trtol to 1 wherever an XSPICE device is present, even a single adc_bridge on a DC source, and at reltol 1e-5 the truncation-error control then cut the step to about 0.3 ps and rejected a third of the points (9422 points for 2 ns, against 809 without the bridge). `set xtrtol=1000` in the configuration's ngspice init lifts it, and the 2.5 ps cap sets the step again (809 points for the same 2 ns). The accuracy rerun at a tighter tolerance needs it.
+- **The chain put a state-dependent DC on RFOUT.** With 0 dBm at RFIN the through states rectify, and the chain builds a DC along its series path that returned through both port inductors: RFOUT sat at -1.33 mV in the reference state, -0.54 mV in the 16 dB search's Ref state, -11 uV in its Test state and -4 uV in the null state (static states, 2 pF ports, tt). The held detector gate follows every change of its coupling capacitor's far side, and 0.5 mV at the gate is about a quarter of the envelope's gate-equivalent at -23 dBm, so the Ref state read 20% short. A 5 pF cap_cmim in series between L7 and RFOUT opens the DC loop. RFOUT then sits at -28 uV in Ref, -6 uV in Test and -1 uV in Null.
