@@ -215,10 +215,11 @@ proc calbench::wake_node {netlist gate} {
 
 # Deck for the noise of each node in noise_nodes from .noise, the low-frequency
 # resistance of the node, and its time constant from the corner of its impedance.
-# With wake low the detector gates are held, so 1 GOhm from each gate to its Wake node
-# gives the operating point of Wake. Integration starts at 1 MHz: slower noise is common
-# to the Null, Ref and Test samples of one decision and cancels.
-proc calbench::noise_deck {gate_node rgate_node} {
+# With wake low the detector's held nodes float, so 1 GOhm from each to the node that
+# Wake ties it to gives the operating point of Wake. bleeds holds {held node} pairs.
+# Integration starts at 1 MHz: slower noise is common to the Null, Ref and Test
+# samples of one decision and cancels.
+proc calbench::noise_deck {bleeds} {
     variable controls
     variable vdd
     variable noise_nodes
@@ -230,9 +231,11 @@ proc calbench::noise_deck {gate_node rgate_node} {
     lappend lines "vdd vdd 0 dc $vdd" \
         "vrf source 0 dc 0 ac 1" \
         "rrf source rfin 50" \
-        "rload rfout 0 50" \
-        "rbleed_gate xdut.xdet.gate xdut.xdet.$gate_node 1g" \
-        "rbleed_rgate xdut.xdet.rgate xdut.xdet.$rgate_node 1g"
+        "rload rfout 0 50"
+    foreach pair $bleeds {
+        lassign $pair held node
+        lappend lines "rbleed_$held xdut.xdet.$held xdut.xdet.$node 1g"
+    }
     set index 0
     foreach node $noise_nodes {
         lappend lines "iprobe$index 0 $node dc 0 ac 0"
@@ -271,7 +274,11 @@ proc calbench::node_noise {} {
     set handle [open $::env(SIGNOFF_NETLIST) r]
     set netlist [read $handle]
     close $handle
-    set text [run noise [noise_deck [wake_node $netlist gate] [wake_node $netlist rgate]]]
+    set bleeds {}
+    foreach held {gate rgate pload_held} {
+        lappend bleeds [list $held [wake_node $netlist $held]]
+    }
+    set text [run noise [noise_deck $bleeds]]
     set out {}
     for {set index 0} {$index < [llength $noise_nodes]} {incr index} {
         lappend out [list [value $text noise_$index] [value $text ohm_$index] [value $text tau_$index]]

@@ -145,8 +145,9 @@ same deck_fine_step {deck_lines $first {^tran 1.25p 176.0n 0 1.25p$}} 1
 same deck_cpu_figure {deck_lines $first {^rusage time$}} 1
 fails deck_too_many_decisions {calbench::transient_deck 1 3 4 $noise prephase_cal.vvp -decisions 4}
 fails deck_noise_count {calbench::transient_deck 1 3 4 [lrange $noise 0 0] prephase_cal.vvp}
-set noise_deck [calbench::noise_deck load rload]
+set noise_deck [calbench::noise_deck {{gate load} {rgate rload} {pload_held pload}}]
 same noise_deck_bleeders {llength [regexp -all -inline -line {^rbleed_r?gate xdut\.xdet\.r?gate xdut\.xdet\.r?load 1g$} $noise_deck]} 2
+same noise_deck_bias_bleeder {regexp -line {^rbleed_pload_held xdut\.xdet\.pload_held xdut\.xdet\.pload 1g$} $noise_deck} 1
 same noise_deck_plots {llength [regexp -all -inline -line {^setplot noise[24]$} $noise_deck]} 2
 same noise_deck_sparse {regexp -line {^\.option sparse$} $noise_deck} 1
 array set ::env $saved
