@@ -246,9 +246,9 @@ review. The last two rows are our own, found while closing the loop at typical.
      - ``divider_ratio`` and its ten samples.
    * - 23. The long transients needed two to four times the planned CPU.
      - moderate
-     - Not met yet. The 2.5 ps cap is what the accuracy rerun allows, and at the
-       tolerance that finding 17 needs a trim16 run takes about 40 minutes and
-       calibrate about 80 (see the pending list).
+     - Not met yet. The 2.5 ps cap is what the accuracy rerun allows, and a trim16
+       run took 35 minutes of CPU at tt and calibrate 67 minutes on a loaded
+       machine. The CPU budget stands in the pending list.
      - The CPU time of each bench, printed by CI.
    * - 24. A two-clock Test could not be sampled cleanly, and 50 uV on the line is
        0.8 mV at det.

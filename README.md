@@ -24,35 +24,37 @@ The matching inductors L1 to L7 and the port returns Lin and Lout (1.7 nH to VSS
 
 ## Results
 
-All figures come from the schematics (leaf cells netlisted from xschem, estimated wire loads), none from an extracted layout or the model, which do not exist yet. Run A is the bench logs of a `.ci/run` at commit 4c5d18a, stopped before its whole-circuit runs ended. Run B is `signoff sim` of each bench at commit 6f0ec9e, whose block netlists equal those of 4c5d18a.
+All figures come from the schematics (leaf cells netlisted from xschem, estimated wire loads), none from an extracted layout or the model, which do not exist yet. Run C is `signoff sim` of each bench at its corners on the tree of commit 7b98748. The detector, divider, supply and comparator benches ran on the same block netlists before the 5 pF block at RFOUT was added to the chain, which they do not include. Run D is `signoff sim` of trim16 at tt and ss_cold at commit 63ab06d, whose noise deck also bleeds the detector's held pMOS bias.
 
 | Row | Limit | Result | Corners | Run |
 |---|---|---|---|---|
-| insertion_loss | at most 12 dB | 6.58 to 8.40 dB | tt, ss_hot, ss_cold, ff_cold | A, sparam |
-| phase_error | at most 5 deg (stretch 3) | 0.76 to 1.36 deg | all four | A, sparam |
-| return_loss_in | at least 10 dB | 14.40 to 17.03 dB | all four | A, sparam |
-| return_loss_out | at least 10 dB | 11.83 to 14.06 dB | all four | A, sparam |
-| trim_margin | at least 0.15 dB | 0.26 to 1.09 dB | all four | A, sparam |
-| small_bits (own row) | at most 0.1 dB | 0.001 to 0.028 dB | all four | A, sparam |
-| p1db | at least 5 dBm | 9.02 dBm | tt | A, p1db |
-| detector_envelope | at least 12 mV | 7.49 to 10.96 mV, unmet | all four | A, detector |
-| detector_settling | at most 10 ns | 45 to 51 ns, unmet | all four | A, detector |
-| divider_ratio | 0.889 to 0.893 | 0.8883 (ff_cold, unmet) to 0.8919 | all four | A, divider |
-| divider_ratio_mismatch | 0.889 to 0.893 | 0.89055 to 0.89133 | tt, 10 samples | B, divider |
-| comparator_noise | at most 100 uV | 246 to 306 uV, unmet (estimate from .noise and kT/C) | all four | B, comparator |
-| comparator_resolution | at most 410 uV | 0.92 to over 10 mV, unmet | all four | B, comparator |
-| comparator_resolution_mismatch | at most 410 uV | 1.3 to over 10 mV, unmet | tt, 5 samples | B, comparator |
-| supply_dip (own row) | at most 100 uV | 617 to 823 uV, unmet | all four | B, supply |
-| line_kick (own row) | at most 100 uV | 147 to 205 mV, unmet | all four | B, linekick |
-| trim16 | at most 0.5 dB | 0.05 (ff_cold), 0.26 (ss_hot), 0.74 (ss_cold), 1.00 dB (tt), unmet | all four | B, trim16 |
-| trim16_mismatch | at most 0.5 dB | 0.10, 0.90, 1.10 dB, unmet | tt, 3 samples | B, trim16 |
-| calibration | at most 0.5 dB | 1.00 dB (trim8 code 3, 0.13 dB; trim16 code 7, 1.00 dB), unmet | tt | B, calibrate |
-| calibration_power | at most 1 mW | 0.54 mW | tt | B, calibrate |
+| insertion_loss | at most 12 dB | 6.42 to 8.42 dB | tt, ss_hot, ss_cold, ff_cold | C, sparam |
+| phase_error | at most 5 deg (stretch 3) | 0.73 to 1.52 deg | all four | C, sparam |
+| return_loss_in | at least 10 dB | 17.57 to 19.56 dB | all four | C, sparam |
+| return_loss_out | at least 10 dB | 15.22 to 17.65 dB | all four | C, sparam |
+| trim_margin | at least 0.15 dB | 0.25 to 1.14 dB | all four | C, sparam |
+| small_bits (own row) | at most 0.1 dB | 0.009 to 0.070 dB | all four | C, sparam |
+| p1db | at least 5 dBm | 9.00 dBm | tt | C, p1db |
+| detector_envelope | at least 12 mV | 17.11 (ss_hot) to 30.38 mV | all four | C, detector |
+| detector_settling | at most 10 ns | 12 (tt), 14 (ss_hot), 13 (ss_cold), 9 ns (ff_cold), unmet | all four | C, detector |
+| divider_ratio | 0.889 to 0.893 | 0.89100 to 0.89134 | all four | C, divider |
+| divider_ratio_mismatch | 0.889 to 0.893 | 0.89106 to 0.89162 | tt, 10 samples | C, divider |
+| comparator_noise | at most 100 uV | 67.7 to 97.4 uV (estimate from .noise and kT/C) | all four | C, comparator |
+| comparator_resolution | at most 410 uV | 33 (ss_hot) to 389 uV (ff_cold), 195 uV at tt | all four | C, comparator |
+| comparator_resolution_mismatch | at most 410 uV | 183 to 419 uV, one sample unmet | tt, 5 samples | C, comparator |
+| supply_dip (own row) | at most 100 uV | 59.8 to 94.3 uV | all four | C, supply |
+| line_kick (own row) | at most 100 uV | 0.78 to 10.1 uV, the line within 0.17 uV of 0 V at the latch | all four | C, linekick |
+| trim16 | at most 0.5 dB | 0.114 (tt, D), 0.026 (ss_hot), 0.216 (ss_cold, D, code 5 where 4 was nearest), 0.032 dB (ff_cold) | all four | C and D, trim16 |
+| trim16_mismatch | at most 0.5 dB | 0.017, 0.208 and 0.401 dB (code 4 where 3 was nearest in two samples) | tt, 3 samples | C, trim16 |
+| calibration | at most 0.5 dB | 0.208 dB (trim8 on code 3 at 7.82 dB and trim16 on code 3 at 15.79 dB, one below the nearest code in both) | tt | C, calibrate |
+| calibration_power | at most 1 mW | 0.638 mW | tt | C, calibrate |
 | model and logic rows | | not built yet | | |
 
-The trim16 and calibration errors and the calibration power were read from the found codes, the loss table and the mean supply current in the run logs, because the bench's check of BUSY's edges refused those runs (it allowed 1 ns, the bridges add 1.1 ns; it allows 2 ns now). Noise injected at det and tap in trim16 and calibrate is an estimate from .noise, since devices are silent in a transient.
+The detector bench also prints the figures that the plan budgets: the decision noise is 3.00% of E at tt, 3.44% at ss_hot, 1.91% at ss_cold and 2.27% at ff_cold against the 2.5% held, the law exponents are 0.891 to 1.014 at the 16 dB level and 0.932 to 1.154 at the 8 dB level, and detector, replica and followers draw 262 to 529 uA. The comparator draws 94 to 151 uA. Those not met stand in `signoff/pending`. Noise injected at the detector's load nodes in trim16 and calibrate is an estimate from .noise, since devices are silent in a transient. The run C trim16 runs and the calibrate run sized that noise before the noise deck bled the detector's held pMOS bias as well, which moved the injected noise by 4% at tt (at ss_cold that deck had no operating point). Run D sized it as CI does.
 
-Rows still open, with their reasons, are in `signoff/pending`, which CI prints.
+The long transients run trapezoidal steps at reltol 2e-3 with a 2.5 ps cap. `make accuracy` reran the first decision of the calibrate transient (tt, run C) at reltol 1e-4 with a 1.25 ps cap: the preamplifier's input difference at the latch was -3167.56 uV at CI's settings and -3169.16 uV at the tighter ones, 1.60 uV apart against the 41 uV allowed, and both decided 0. The two runs took 812 s and 1843 s of CPU.
+
+Rows still open, with their reasons, are in `signoff/pending`, which CI prints, and CI prints the CPU time of every bench run.
 
 ## Commands
 
