@@ -282,3 +282,11 @@ review. The last two rows are our own, found while closing the loop at typical.
      - A 5 pF cap_cmim in series between L7 and RFOUT opens the DC loop, and RFOUT
        stays within 28 uV of its null-state DC in every state of the search.
      - ``trim16`` and ``calibrate``, and ``sparam`` for the block's cost.
+   * - The full calibration at tt set both bits two codes low in CI's run (0.52 dB
+       off). The 8 dB search's first decision after Wake decided 0 where 1 is
+       right, and the 16 dB search followed the 8 dB bit's error.
+     - serious
+     - None yet. The detector's recovery from the Wake switch's charge through the
+       first Null is the suspected cause; trim16's first decision after its own
+       Wake was right at the four corners.
+     - ``calibration`` row, open in ``signoff/pending``.

@@ -20,11 +20,11 @@ RFIN -+- L1 - pi16 - L2 - bt1 - L3 - bt4 - L4 - bt05 - L5 - pi8 - L6 - bt2 - L7 
                 cmp -> prephase_cal -> att_q, trims, cal_en, wake, nulling, hold, range, latch
 ```
 
-The matching inductors L1 to L7 and the port returns Lin and Lout (1.7 nH to VSS, which hold the line at 0 V when the ports are AC-coupled) are lumped models with Q = 10 at 20 GHz and sit outside the core.
+The matching inductors L1 to L7 and the port returns Lin and Lout (1.7 nH to VSS, which hold the line at 0 V when the ports are AC-coupled) are lumped models with Q = 10 at 20 GHz and sit outside the core. A 5 pF cap between L7 and RFOUT keeps the DC that the through states rectify at 0 dBm off RFOUT, where the held detector gate would read it as envelope.
 
 ## Results
 
-All figures come from the schematics (leaf cells netlisted from xschem, estimated wire loads), none from an extracted layout or the model, which do not exist yet. Run C is `signoff sim` of each bench at its corners on the tree of commit 7b98748. The detector, divider, supply and comparator benches ran on the same block netlists before the 5 pF block at RFOUT was added to the chain, which they do not include. Run D is `signoff sim` of trim16 at tt and ss_cold at commit 63ab06d, whose noise deck also bleeds the detector's held pMOS bias.
+All figures come from the schematics (leaf cells netlisted from xschem, estimated wire loads), none from an extracted layout or the model, which do not exist yet. Run C is `signoff sim` of each bench at its corners on the tree of commit 7b98748. The detector, divider, supply and comparator benches ran on the same block netlists before the 5 pF block at RFOUT was added to the chain, which they do not include. Run D is `signoff sim` of trim16 at tt and ss_cold at commit 63ab06d, whose noise deck also bleeds the detector's held pMOS bias. Run E is `.ci/run` on a clean clone of commit 37b8c53 with an empty HOME, which reproduced every figure of runs C and D except those of trim16 and calibrate that drew their noise differently.
 
 | Row | Limit | Result | Corners | Run |
 |---|---|---|---|---|
@@ -44,17 +44,17 @@ All figures come from the schematics (leaf cells netlisted from xschem, estimate
 | comparator_resolution_mismatch | at most 410 uV | 183 to 419 uV, one sample unmet | tt, 5 samples | C, comparator |
 | supply_dip (own row) | at most 100 uV | 59.8 to 94.3 uV | all four | C, supply |
 | line_kick (own row) | at most 100 uV | 0.78 to 10.1 uV, the line within 0.17 uV of 0 V at the latch | all four | C, linekick |
-| trim16 | at most 0.5 dB | 0.114 (tt, D), 0.026 (ss_hot), 0.216 (ss_cold, D, code 5 where 4 was nearest), 0.032 dB (ff_cold) | all four | C and D, trim16 |
-| trim16_mismatch | at most 0.5 dB | 0.017, 0.208 and 0.401 dB (code 4 where 3 was nearest in two samples) | tt, 3 samples | C, trim16 |
-| calibration | at most 0.5 dB | 0.208 dB (trim8 on code 3 at 7.82 dB and trim16 on code 3 at 15.79 dB, one below the nearest code in both) | tt | C, calibrate |
-| calibration_power | at most 1 mW | 0.638 mW | tt | C, calibrate |
+| trim16 | at most 0.5 dB | 0.114 (tt), 0.251 (ss_hot, code 7 where 6 was nearest), 0.216 (ss_cold, code 5 where 4 was nearest), 0.032 dB (ff_cold) | all four | E, trim16 |
+| trim16_mismatch | at most 0.5 dB | 0.401, 0.208 and 0.321 dB (one code above the nearest in each) | tt, 3 samples | E, trim16 |
+| calibration | at most 0.5 dB | 0.521 dB, unmet (trim8 on code 2 at 7.53 dB and trim16 on code 2 at 15.48 dB, two below the nearest code in both); run C's noise draw gave 0.208 dB (codes 3 and 3) | tt | E and C, calibrate |
+| calibration_power | at most 1 mW | 0.638 mW | tt | E, calibrate |
 | model and logic rows | | not built yet | | |
 
-The detector bench also prints the figures that the plan budgets: the decision noise is 3.00% of E at tt, 3.44% at ss_hot, 1.91% at ss_cold and 2.27% at ff_cold against the 2.5% held, the law exponents are 0.891 to 1.014 at the 16 dB level and 0.932 to 1.154 at the 8 dB level, and detector, replica and followers draw 262 to 529 uA. The comparator draws 94 to 151 uA. Those not met stand in `signoff/pending`. Noise injected at the detector's load nodes in trim16 and calibrate is an estimate from .noise, since devices are silent in a transient. The run C trim16 runs and the calibrate run sized that noise before the noise deck bled the detector's held pMOS bias as well, which moved the injected noise by 4% at tt (at ss_cold that deck had no operating point). Run D sized it as CI does.
+The detector bench also prints the figures that the plan budgets: the decision noise is 3.00% of E at tt, 3.44% at ss_hot, 1.91% at ss_cold and 2.27% at ff_cold against the 2.5% held, the law exponents are 0.891 to 1.014 at the 16 dB level and 0.932 to 1.154 at the 8 dB level, and detector, replica and followers draw 262 to 529 uA. The comparator draws 94 to 151 uA. Those not met stand in `signoff/pending`. Noise injected at the detector's load nodes in trim16 and calibrate is an estimate from .noise, since devices are silent in a transient. Run C sized that noise before the noise deck bled the detector's held pMOS bias as well, which moved its size by 4% at tt and its time grid with it (at ss_cold that deck had no operating point). Runs D and E sized it as CI does.
 
 The long transients run trapezoidal steps at reltol 2e-3 with a 2.5 ps cap. `make accuracy` reran the first decision of the calibrate transient (tt, run C) at reltol 1e-4 with a 1.25 ps cap: the preamplifier's input difference at the latch was -3167.56 uV at CI's settings and -3169.16 uV at the tighter ones, 1.60 uV apart against the 41 uV allowed, and both decided 0. The two runs took 812 s and 1843 s of CPU.
 
-Rows still open, with their reasons, are in `signoff/pending`, which CI prints, and CI prints the CPU time of every bench run.
+Rows still open, with their reasons, are in `signoff/pending`, which CI prints, and CI prints the CPU time of every bench run. In run E the benches took 391 core-minutes: 243 for the seven trim16 runs (33 to 38 minutes each), 61 for calibrate, 52 for the nine comparator runs, 11 for the fourteen divider runs and 9 for the four detector runs. Run E's sign-off failed on the calibration row alone, which stands in `signoff/pending` since; CI was not run again on the commit that added it.
 
 ## Commands
 
@@ -63,7 +63,7 @@ Rows still open, with their reasons, are in `signoff/pending`, which CI prints, 
 | `make main` | Main job at typical: the full power-up calibration of the whole circuit from reset (mode 0, transistors, about an hour on one core), then the S-parameters of all 64 states, with their figures printed |
 | `make check` | The project's tests, then `signoff run` on every configuration in `signoff/`, then `signoff/pending`. `.ci/run` calls this |
 | `make test` | The project's own tests alone (measurements, bench arithmetic, logic) |
-| `make accuracy` | The first decision of the calibrate transient at CI's solver settings and again at a tenth of the tolerance with half the time step, which must agree within 41 uV at the latch (about an hour of CPU, outside CI) |
+| `make accuracy` | The first decision of the calibrate transient at CI's solver settings and again at half the time step and reltol 1e-4 or a tenth of CI's, whichever is tighter, which must agree within 41 uV at the latch (about 45 minutes of CPU, outside CI) |
 | `signoff sim signoff/prephase.toml BENCH --corner tt` | One bench at one corner, while designing |
 
 Sign-off is the `signoff` command installed on the machine. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.

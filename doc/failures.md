@@ -101,3 +101,4 @@ These came up on the amended calibration path (port returns, buffered detector, 
 - **The held gate's drift was not the cause there.** On the detector and divider alone, driven from a behavioural source through 50 Ohm with the RF stepped through null, Ref and Test twice, trapezoidal at 2.5 ps, E drifted 19 mV in 110 ns at reltol 2e-3, 0.98 mV at 3e-4, 336 uV at 1e-4 and 8 uV at 1e-5 (gear: 27 mV at 2e-3, 211 uV at 1e-4), and at 1e-5 the Test to Ref ratio of envelope changes was 0.87204, against 0.87172 at 1e-6, 0.87206 at half the step and 0.8701 at a 5 ps step. The block benches on behavioural sources therefore run at 1e-5. In the whole circuit, driven by the chain, the same decision at 2e-3 and at 1e-5 gave det and the held tap within 3 uV of each other at every sample, so the long transients keep 2e-3.
 - **reltol 1e-5 made the whole circuit twelve times slower.** ngspice sets trtol to 1 wherever an XSPICE device is present, even a single adc_bridge on a DC source, and at reltol 1e-5 the truncation-error control then cut the step to about 0.3 ps and rejected a third of the points (9422 points for 2 ns, against 809 without the bridge). `set xtrtol=1000` in the configuration's ngspice init lifts it, and the 2.5 ps cap sets the step again (809 points for the same 2 ns). The accuracy rerun at a tighter tolerance needs it.
 - **The chain put a state-dependent DC on RFOUT.** With 0 dBm at RFIN the through states rectify, and the chain builds a DC along its series path that returned through both port inductors: RFOUT sat at -1.33 mV in the reference state, -0.54 mV in the 16 dB search's Ref state, -11 uV in its Test state and -4 uV in the null state (static states, 2 pF ports, tt). The held detector gate follows every change of its coupling capacitor's far side, and 0.5 mV at the gate is about a quarter of the envelope's gate-equivalent at -23 dBm, so the Ref state read 20% short. A 5 pF cap_cmim in series between L7 and RFOUT opens the DC loop. RFOUT then sits at -28 uV in Ref, -6 uV in Test and -1 uV in Null.
+- **The full calibration set both bits low at tt.** In CI's run the 8 dB search ended on code 2 where 4 is nearest, and the 16 dB search, which compares against the trimmed 8 dB bit plus the small bits, followed it to code 2 (0.52 dB off, against 0.5 dB). A run with another noise draw ended on codes 3 and 3 (0.21 dB). In both, and in the accuracy check's runs at either tolerance, the first decision of the 8 dB search decided 0 where 1 is right, while trim16's first decision after its own Wake was right at the four corners. The detector's recovery from the Wake switch's charge through the first Null (about 0.3 mV per 10 ns of (rep - det) at ss_hot on the comparator bench) is the suspected cause and has not been run down. Not fixed; the calibration row stands in `signoff/pending`.
