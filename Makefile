@@ -34,8 +34,8 @@ main: all
 	signoff sim signoff/prephase.toml calibrate --corner tt
 	signoff sim signoff/prephase.toml sparam --corner tt
 
-# One decision of the calibrate transient at CI's solver settings and at a tenth of the
-# tolerance with half the step, about an hour of CPU, outside CI
+# One decision of the calibrate transient at CI's solver settings and at half the step
+# with a tighter reltol, about 45 minutes of CPU, outside CI
 accuracy: all
 	signoff sim signoff/checks/accuracy.toml accuracy --corner tt --samples 0
 

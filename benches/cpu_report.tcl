@@ -36,13 +36,7 @@ proc cpureport::run_seconds {folder} {
 proc cpureport::runs {root} {
     set out {}
     foreach path [lsort [glob -nocomplain -directory $root -type d *]] {
-        set marked 0
-        foreach name {run.log run.log.cmd command.log command.log.cmd} {
-            if {[file exists [file join $path $name]]} {
-                set marked 1
-            }
-        }
-        if {$marked} {
+        if {[llength [glob -nocomplain -directory $path run.log run.log.cmd command.log command.log.cmd]]} {
             lappend out $path
         }
         lappend out {*}[runs $path]
