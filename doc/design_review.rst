@@ -65,8 +65,9 @@ is not built yet, the row says so and the part stands in ``signoff/pending``.
    * - At the 8 dB search the detector left square law (local exponent 1.11 to
        1.26), setting the 8 dB bit 0.05 to 0.09 dB low.
      - serious
-     - A range switch adds a shunt cap_cmim at the detector gate through the 8 dB
-       search, so both searches run at the same level.
+     - The 8 dB search runs its own input device, coupled 5 dB down from RFOUT,
+       so both searches run the detector at the same level (first a range shunt
+       on the gate, replaced as in the calibration row below).
      - ``detector`` bench (law exponent at both search levels) and ``calibrate``.
    * - The phase budget of 3 degrees a cell allowed 6.8 degrees of RMS phase
        error when the cells err alike.
@@ -286,7 +287,15 @@ review. The last two rows are our own, found while closing the loop at typical.
        off). The 8 dB search's first decision after Wake decided 0 where 1 is
        right, and the 16 dB search followed the 8 dB bit's error.
      - serious
-     - None yet. The detector's recovery from the Wake switch's charge through the
-       first Null is the suspected cause; trim16's first decision after its own
-       Wake was right at the four corners.
-     - ``calibration`` row, open in ``signoff/pending``.
+     - The range shunt on the held gate took 56 mS and 0.54 pF from RFOUT, so the
+       port voltage in the 8 dB search followed the chain's output impedance in
+       each state and the 8 dB step read 0.81 dB where the port in use gives 0.53
+       dB. The shunt is gone: the 8 dB search has its own input device, M3B,
+       coupled 5 dB down through 108 fF; ``range`` steers the cascodes and parks
+       the idle gate, and both couplings hang on RFOUT in every state. An AC run
+       of the analog top reads the 8 dB step 0.002 dB and the 16 dB step 0.019 dB
+       under the port in use. This departs from the plan's range switch, which
+       cannot attenuate the gate 8 dB behind a 4.4 pF coupling cap without
+       loading the port.
+     - ``calibration`` and ``calibrate``'s decisions; ``detector`` (envelope and
+       law exponent at the 8 dB level).

@@ -15,23 +15,7 @@ C {iopin.sym} -400 280 0 0 {name=p8 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=54u l=54u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=rf}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=gate}
-T {4.4 pF, 0.95 of the rf swing reaches the 0.22 pF gate} -40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=gate}
-C {lab_pin.sym} 300 30 0 0 {name=l4 lab=shunt}
-T {1.35 pF range shunt, about 8 dB at the gate} 260 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M1 l=0.13u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=shunt}
-C {lab_pin.sym} 620 30 0 0 {name=l6 lab=VSS}
-C {lab_pin.sym} 580 0 0 0 {name=l7 lab=range}
-C {lab_pin.sym} 620 0 0 0 {name=l8 lab=VSS}
-T {10 Ohm on} 560 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 0 {name=l9 lab=shunt}
-C {lab_pin.sym} 920 30 0 0 {name=l10 lab=VSS}
-C {lab_pin.sym} 880 0 0 0 {name=l11 lab=wake}
-C {lab_pin.sym} 920 0 0 0 {name=l12 lab=VSS}
-T {holds the shunt plate at VSS in Wake; a floating plate leaked into the held gate} 860 50 0 0 0.2 0.2 {}
+T {4.4 pF, 0.95 of the rf swing reaches the 0.22 pF gate of M3, the 16 dB search's device} -40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M3 l=0.13u w=192u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=mid}
 C {lab_pin.sym} 1220 30 0 0 {name=l14 lab=VSS}
@@ -41,7 +25,7 @@ T {largest gate the output match allows; 145 uA (tt), IC near 0.2, for E / sigma
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M4 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l17 lab=load}
 C {lab_pin.sym} 20 290 0 0 {name=l18 lab=mid}
-C {lab_pin.sym} -20 260 0 0 {name=l19 lab=casc}
+C {lab_pin.sym} -20 260 0 0 {name=l19 lab=casc_a}
 C {lab_pin.sym} 20 260 0 0 {name=l20 lab=VSS}
 T {cascode, an eighth of M3, since its drain loads the load node and 48 um held det to a 3 ns pole} -40 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 260 0 0 {name=R1 w=1u l=53u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -63,11 +47,11 @@ C {lab_pin.sym} 1200 230 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 1200 290 0 0 {name=l30 lab=pload_src}
 T {1.5 k: M5's noise about a tenth of M3's shot noise, and top pulls its held gate less} 1160 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M6 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 490 0 0 {name=l31 lab=top}
+C {lab_pin.sym} 20 490 0 0 {name=l31 lab=xa}
 C {lab_pin.sym} 20 550 0 0 {name=l32 lab=gate}
 C {lab_pin.sym} -20 520 0 0 {name=l33 lab=wake}
 C {lab_pin.sym} 20 520 0 0 {name=l34 lab=VSS}
-T {diode connection in Wake; wide so the gate settles from VSS within Wake at ss_cold} -40 570 0 0 0.2 0.2 {}
+T {diode connection in Wake, through M6S; wide so the gate settles from VSS within Wake at ss_cold} -40 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 520 0 0 {name=M7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 490 0 0 {name=l35 lab=gate}
 C {lab_pin.sym} 320 550 0 0 {name=l36 lab=gate}
@@ -354,3 +338,113 @@ C {sg13g2_pr/cap_cpara.sym} 1200 3120 0 0 {name=P5 model=cparasitic C=2.5f spice
 C {lab_pin.sym} 1200 3090 0 0 {name=l211 lab=rload}
 C {lab_pin.sym} 1200 3150 0 0 {name=l212 lab=VSS}
 T {half of P4} 1160 3170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3380 0 0 {name=CB model=cap_cmim w=8.5u l=8.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 3350 0 0 {name=l500 lab=rf}
+C {lab_pin.sym} 0 3410 0 0 {name=l501 lab=gate_b}
+T {108 fF: gate_b swings about 5 dB under gate, which with M3B at lower current gives the 8 dB search the E of the 16 dB search at 8 dB more RF; a shunt range cap on the gate loaded RFOUT and read the 8 dB step 0.29 dB large} -40 3430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3380 0 0 {name=M3B l=0.13u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3350 0 0 {name=l502 lab=mid_b}
+C {lab_pin.sym} 320 3410 0 0 {name=l503 lab=VSS}
+C {lab_pin.sym} 280 3380 0 0 {name=l504 lab=gate_b}
+C {lab_pin.sym} 320 3380 0 0 {name=l505 lab=VSS}
+T {the 8 dB search device, half of M3 as the replica; through CB it adds 0.06 pF on RFOUT, the same in every state} 260 3430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3380 0 0 {name=M4B l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 3350 0 0 {name=l506 lab=load}
+C {lab_pin.sym} 620 3410 0 0 {name=l507 lab=mid_b}
+C {lab_pin.sym} 580 3380 0 0 {name=l508 lab=casc_b}
+C {lab_pin.sym} 620 3380 0 0 {name=l509 lab=VSS}
+T {half of M4; 6 um starved mid_b and lost a third of E} 560 3430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3380 0 0 {name=M6B l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 3350 0 0 {name=l510 lab=xb}
+C {lab_pin.sym} 920 3410 0 0 {name=l511 lab=gate_b}
+C {lab_pin.sym} 880 3380 0 0 {name=l512 lab=wake}
+C {lab_pin.sym} 920 3380 0 0 {name=l513 lab=VSS}
+T {diode connection of M3B in Wake, through M6BS; half of M6} 860 3430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3380 0 0 {name=M7B l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 3350 0 0 {name=l514 lab=gate_b}
+C {lab_pin.sym} 1220 3410 0 0 {name=l515 lab=gate_b}
+C {lab_pin.sym} 1180 3380 0 0 {name=l516 lab=wake_b}
+C {lab_pin.sym} 1220 3380 0 0 {name=l517 lab=VSS}
+T {half-size dummy} 1160 3430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3640 0 0 {name=M8B l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3610 0 0 {name=l518 lab=gate_b}
+C {lab_pin.sym} 20 3670 0 0 {name=l519 lab=VSS}
+C {lab_pin.sym} -20 3640 0 0 {name=l520 lab=cal_en_b}
+C {lab_pin.sym} 20 3640 0 0 {name=l521 lab=VSS}
+T {parks gate_b as M8 parks the gate} -40 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3640 0 0 {name=M45 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 3610 0 0 {name=l522 lab=VDD}
+C {lab_pin.sym} 320 3670 0 0 {name=l523 lab=range_b}
+C {lab_pin.sym} 280 3640 0 0 {name=l524 lab=range}
+C {lab_pin.sym} 320 3640 0 0 {name=l525 lab=VDD}
+T {minimum, drives switch gates only} 260 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3640 0 0 {name=M46 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 3610 0 0 {name=l526 lab=range_b}
+C {lab_pin.sym} 620 3670 0 0 {name=l527 lab=VSS}
+C {lab_pin.sym} 580 3640 0 0 {name=l528 lab=range}
+C {lab_pin.sym} 620 3640 0 0 {name=l529 lab=VSS}
+T {minimum} 560 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3640 0 0 {name=M47 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 3610 0 0 {name=l530 lab=casc}
+C {lab_pin.sym} 920 3670 0 0 {name=l531 lab=casc_a}
+C {lab_pin.sym} 880 3640 0 0 {name=l532 lab=range_b}
+C {lab_pin.sym} 920 3640 0 0 {name=l533 lab=VSS}
+T {with M48, passes casc to M4 in the 16 dB search; 6 um settled no faster} 860 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3640 0 0 {name=M48 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 3610 0 0 {name=l534 lab=casc}
+C {lab_pin.sym} 1220 3670 0 0 {name=l535 lab=casc_a}
+C {lab_pin.sym} 1180 3640 0 0 {name=l536 lab=range}
+C {lab_pin.sym} 1220 3640 0 0 {name=l537 lab=VDD}
+T {pMOS half of the pass gate, for casc near 0.75 V} 1160 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3900 0 0 {name=M49 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3870 0 0 {name=l538 lab=casc_a}
+C {lab_pin.sym} 20 3930 0 0 {name=l539 lab=VSS}
+C {lab_pin.sym} -20 3900 0 0 {name=l540 lab=range}
+C {lab_pin.sym} 20 3900 0 0 {name=l541 lab=VSS}
+T {turns M4 off in the 8 dB search; a parked M3 under a live cascode let mid creep up and drew a tail from load} -40 3950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3900 0 0 {name=M50 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3870 0 0 {name=l542 lab=casc}
+C {lab_pin.sym} 320 3930 0 0 {name=l543 lab=casc_b}
+C {lab_pin.sym} 280 3900 0 0 {name=l544 lab=range}
+C {lab_pin.sym} 320 3900 0 0 {name=l545 lab=VSS}
+T {same as M47, for M4B in the 8 dB search} 260 3950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3900 0 0 {name=M51 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3870 0 0 {name=l546 lab=casc}
+C {lab_pin.sym} 620 3930 0 0 {name=l547 lab=casc_b}
+C {lab_pin.sym} 580 3900 0 0 {name=l548 lab=range_b}
+C {lab_pin.sym} 620 3900 0 0 {name=l549 lab=VDD}
+T {same as M48} 560 3950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3900 0 0 {name=M52 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 3870 0 0 {name=l550 lab=casc_b}
+C {lab_pin.sym} 920 3930 0 0 {name=l551 lab=VSS}
+C {lab_pin.sym} 880 3900 0 0 {name=l552 lab=range_b}
+C {lab_pin.sym} 920 3900 0 0 {name=l553 lab=VSS}
+T {turns M4B off in the 16 dB search and when idle} 860 3950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 3900 0 0 {name=P6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1200 3870 0 0 {name=l554 lab=gate_b}
+C {lab_pin.sym} 1200 3930 0 0 {name=l555 lab=VSS}
+T {wire estimate, half of P1} 1160 3950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4160 0 0 {name=M6S l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4130 0 0 {name=l600 lab=top}
+C {lab_pin.sym} 20 4190 0 0 {name=l601 lab=xa}
+C {lab_pin.sym} -20 4160 0 0 {name=l602 lab=range_b}
+C {lab_pin.sym} 20 4160 0 0 {name=l603 lab=VSS}
+T {with M6, Wake biases M3 in the 16 dB search only; on the top side, so M6 alone switches the held gate} -40 4210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4160 0 0 {name=M6BS l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 4130 0 0 {name=l604 lab=top}
+C {lab_pin.sym} 320 4190 0 0 {name=l605 lab=xb}
+C {lab_pin.sym} 280 4160 0 0 {name=l606 lab=range}
+C {lab_pin.sym} 320 4160 0 0 {name=l607 lab=VSS}
+T {with M6B, Wake biases M3B in the 8 dB search only} 260 4210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 4160 0 0 {name=M8R l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 4130 0 0 {name=l608 lab=gate}
+C {lab_pin.sym} 620 4190 0 0 {name=l609 lab=VSS}
+C {lab_pin.sym} 580 4160 0 0 {name=l610 lab=range}
+C {lab_pin.sym} 620 4160 0 0 {name=l611 lab=VSS}
+T {parks the gate in the 8 dB search: a biased M3 with its cascode off loaded RFOUT through its channel and read the 8 dB step 0.13 dB large} 560 4210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 4160 0 0 {name=M8BR l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 4130 0 0 {name=l612 lab=gate_b}
+C {lab_pin.sym} 920 4190 0 0 {name=l613 lab=VSS}
+C {lab_pin.sym} 880 4160 0 0 {name=l614 lab=range_b}
+C {lab_pin.sym} 920 4160 0 0 {name=l615 lab=VSS}
+T {parks gate_b in the 16 dB search} 860 4210 0 0 0.2 0.2 {}

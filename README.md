@@ -9,8 +9,10 @@ RFIN -+- L1 - pi16 - L2 - bt1 - L3 - bt4 - L4 - bt05 - L5 - pi8 - L6 - bt2 - L7 
       |                                                                     |   |
      VSS                                                                   VSS  |
                                                                                 |
-   detector: common source under a cascode, gate held on its coupling cap ------+
-             replica with its load cap to VDD, pMOS followers
+   detector: two common sources on one load, gates held on their coupling caps -+
+             M3 for the 16 dB search, M3B coupled 5 dB down for the 8 dB search,
+             picked by range at their cascodes; replica with its load cap to
+             VDD, pMOS followers
                  | det              | rep
                  +--- tapdiv -------+
                  |     | tap        |
@@ -88,7 +90,7 @@ The project needs `signoff`, ngspice 45 with XSPICE and d_cosim, Icarus Verilog 
 
 ## Calibration
 
-The search runs the 8 dB bit first and then the 16 dB bit, 37 clocks each, so a full calibration takes 74 clocks (740 ns at 100 MHz). Each search starts with Wake, which connects the detector's gate bias with the range switch in its new position. Three decisions follow, MSB first, each of Null (all bits on), Ref (the smaller bits) and Test (the bit under search). In Test, arm a of the Pi under search takes the trial code and arm b one code less, so the search rounds to the nearest code.
+The search runs the 8 dB bit first and then the 16 dB bit, 37 clocks each, so a full calibration takes 74 clocks (740 ns at 100 MHz). Each search starts with Wake, which biases the detector's input device for that search: `range` turns on the cascode of M3B in the 8 dB search and of M3 in the 16 dB search, and parks the other device's gate. Both coupling caps hang on RFOUT in every state, so `range` does not move the port. Three decisions follow, MSB first, each of Null (all bits on), Ref (the smaller bits) and Test (the bit under search). In Test, arm a of the Pi under search takes the trial code and arm b one code less, so the search rounds to the nearest code.
 
 | Step | Clocks | att_q | wake | nulling | hold |
 |---|---|---|---|---|---|

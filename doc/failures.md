@@ -101,4 +101,9 @@ These came up on the amended calibration path (port returns, buffered detector, 
 - **The held gate's drift was not the cause there.** On the detector and divider alone, driven from a behavioural source through 50 Ohm with the RF stepped through null, Ref and Test twice, trapezoidal at 2.5 ps, E drifted 19 mV in 110 ns at reltol 2e-3, 0.98 mV at 3e-4, 336 uV at 1e-4 and 8 uV at 1e-5 (gear: 27 mV at 2e-3, 211 uV at 1e-4), and at 1e-5 the Test to Ref ratio of envelope changes was 0.87204, against 0.87172 at 1e-6, 0.87206 at half the step and 0.8701 at a 5 ps step. The block benches on behavioural sources therefore run at 1e-5. In the whole circuit, driven by the chain, the same decision at 2e-3 and at 1e-5 gave det and the held tap within 3 uV of each other at every sample, so the long transients keep 2e-3.
 - **reltol 1e-5 made the whole circuit twelve times slower.** ngspice sets trtol to 1 wherever an XSPICE device is present, even a single adc_bridge on a DC source, and at reltol 1e-5 the truncation-error control then cut the step to about 0.3 ps and rejected a third of the points (9422 points for 2 ns, against 809 without the bridge). `set xtrtol=1000` in the configuration's ngspice init lifts it, and the 2.5 ps cap sets the step again (809 points for the same 2 ns). The accuracy rerun at a tighter tolerance needs it.
 - **The chain put a state-dependent DC on RFOUT.** With 0 dBm at RFIN the through states rectify, and the chain builds a DC along its series path that returned through both port inductors: RFOUT sat at -1.33 mV in the reference state, -0.54 mV in the 16 dB search's Ref state, -11 uV in its Test state and -4 uV in the null state (static states, 2 pF ports, tt). The held detector gate follows every change of its coupling capacitor's far side, and 0.5 mV at the gate is about a quarter of the envelope's gate-equivalent at -23 dBm, so the Ref state read 20% short. A 5 pF cap_cmim in series between L7 and RFOUT opens the DC loop. RFOUT then sits at -28 uV in Ref, -6 uV in Test and -1 uV in Null.
-- **The full calibration set both bits low at tt.** In CI's run the 8 dB search ended on code 2 where 4 is nearest, and the 16 dB search, which compares against the trimmed 8 dB bit plus the small bits, followed it to code 2 (0.52 dB off, against 0.5 dB). A run with another noise draw ended on codes 3 and 3 (0.21 dB). In both, and in the accuracy check's runs at either tolerance, the first decision of the 8 dB search decided 0 where 1 is right, while trim16's first decision after its own Wake was right at the four corners. The detector's recovery from the Wake switch's charge through the first Null (about 0.3 mV per 10 ns of (rep - det) at ss_hot on the comparator bench) is the suspected cause and has not been run down. Not fixed; the calibration row stands in `signoff/pending`.
+- **The full calibration set both bits low at tt.** In CI's run the 8 dB search ended on code 2 where 4 is nearest, and the 16 dB search, which compares against the trimmed 8 dB bit plus the small bits, followed it to code 2 (0.52 dB off, against 0.5 dB). A run with another noise draw ended on codes 3 and 3 (0.21 dB). In both, and in the accuracy check's runs at either tolerance, the first decision of the 8 dB search decided 0 where 1 is right, while trim16's first decision after its own Wake was right at the four corners. The detector's recovery from the Wake switch's charge through the first Null was suspected first; the cause was the range shunt's load on RFOUT, in the next note.
+- **The 8 dB search judged its step through a detector that loaded RFOUT (cause of the calibration row).** The range switch put 1.35 pF and its 10 Ohm switch across the held gate, behind the 4.4 pF coupling cap, so in the 8 dB search the detector took 56 mS and 0.54 pF from RFOUT, against 2.8 mS and 0.20 pF in the 16 dB search. The port voltage then depended on the chain's output impedance in each state: in an AC run at 20 GHz of the analog top at tt with 2 pF ports (static states, a scratch deck on the block netlists of commit ffd2e74, not committed), the port fell 8.4 dB with range high, and the gate read the step from Ref (att 15) to Test (att 16, arms on codes 4 and 3) as 0.81 dB where the port in use gives 0.53 dB. The search therefore judged each trial about 0.29 dB more attenuating than it is. In CI's run E its trials lay 0.02, 0.63 and 0.32 dB under 8 dB (codes 4, 2 and 3, each with arm b one code lower), and it rejected the first and third, so it kept code 2, and the 16 dB search, judged against that bit, followed. The shunt is gone. The 8 dB search has its own input device, M3B, half of M3, coupled from RFOUT through a 108 fF cap so that its gate swings about 5 dB under M3's. `range` picks the device: a pass gate on each cascode gate turns the idle device's cascode off, and the idle device's gate is parked at VSS and left out of Wake. Both paths hang on RFOUT in every state, and the same AC run on the final cell reads the 8 dB step 0.002 dB and the 16 dB step 0.019 dB under the port in use.
+- **A parked input device under a live cascode drew a tail from the load (first attempt at steering).** With the idle gate parked and both cascodes on casc, the idle device's drain node crept up through its cascode in weak inversion, a current falling as 1/t out of the load node: det and the tap settled in 15 ns against 13, and the 8 dB law exponent read 1.38 (detector bench, tt).
+- **A biased idle device under an off cascode loaded RFOUT (second attempt).** With the cascodes steered and both gates biased in Wake, M3 sat in the 8 dB search with its gate at the Wake bias, its channel formed and no drain current, and through its channel the 4.4 pF coupling cap loaded RFOUT: the port fell 1.3 dB with range high and the 8 dB step read 0.13 dB large (the AC run above). Parking the idle gate as well (the third, kept) removed both.
+- **Decoupling the cascode bias did not speed det.** With the pass gates, det and the tap settle in 13 ns at tt, against 12 ns with M4's gate on casc directly. 96 fF from casc to VSS gave 13 ns, the same on each steered cascode gate 14 ns, and pass gates of 6 um instead of 2 um 13 ns (detector bench, tt, second attempt's cell). The 2 um pass gates stay.
+- **A coarser time step did not keep a decision within a tenth of half a trim step (CPU budget).** CI's run E took 33 to 38 CPU minutes for each trim16 run and 61 for calibrate, against 20 and 45. A 5 ps cap takes about two thirds of the CPU of 2.5 ps, but the first decision of calibrate at tt (one decision, scratch runs on this commit's circuit) read -4442.6 uV at reltol 2e-3 against -4943.7 uV at 2.5 ps and 1e-4, and at 5 ps it kept moving with the tolerance (-4546.7 at 5e-4, -4907.4 at 1e-4, -5065.2 at 5e-5, -5162.6 uV at 1e-5), while at 2.5 ps it read -4937.6, -4943.7 and -4977.7 uV at 2e-3, 1e-4 and 1e-5. 4 ps read -4741.1 uV at 2e-3 and 6.25 ps -3899.1 uV. The cap stays at 2.5 ps. A 10 ns slice of the whole circuit at 2.5 ps and 2e-3 took 49.0 s with the comparator, 24.5 s without it, 21.9 s without the divider as well and 19.4 s for the chain alone: the comparator's 112 transistors are half the cost of each step, and its delay stages are about a quarter of those transistors. Not fixed; the cpu-budget row stands in `signoff/pending`.
