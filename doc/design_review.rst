@@ -268,6 +268,16 @@ review. The last two rows are our own, found while closing the loop at typical.
        held tap within 3 uV, so the long transients keep 2e-3.
      - ``make accuracy``, and the ceiling checks recorded in the detector and
        divider decks.
+   * - The long transients miss their CPU budget (trim16 33 to 38 minutes a run and
+       calibrate 61 in run E, against 20 and 45), and a 5 ps cap, which takes about
+       two thirds of the CPU, moved the first decision of calibrate by 501 uV at
+       reltol 2e-3 and did not converge in reltol.
+     - moderate (simulation)
+     - None yet. The cap stays at 2.5 ps, where the same decision reads within
+       40 uV from reltol 2e-3 to 1e-5. The comparator is half the cost of each
+       step, and the next lever is its transistor count.
+     - The CPU report that CI prints, ``make accuracy``, and the ``cpu-budget``
+       row in ``signoff/pending``.
    * - With any XSPICE device present, ngspice drops trtol to 1, and at a tight
        reltol the whole circuit then took 0.3 ps steps with a third rejected.
      - moderate (simulation)

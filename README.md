@@ -26,37 +26,39 @@ The matching inductors L1 to L7 and the port returns Lin and Lout (1.7 nH to VSS
 
 ## Results
 
-All figures come from the schematics (leaf cells netlisted from xschem, estimated wire loads), none from an extracted layout or the model, which do not exist yet. Run C is `signoff sim` of each bench at its corners on the tree of commit 7b98748. The detector, divider, supply and comparator benches ran on the same block netlists before the 5 pF block at RFOUT was added to the chain, which they do not include. Run D is `signoff sim` of trim16 at tt and ss_cold at commit 63ab06d, whose noise deck also bleeds the detector's held pMOS bias. Run E is `.ci/run` on a clean clone of commit 37b8c53 with an empty HOME, which reproduced every figure of runs C and D except those of trim16 and calibrate that drew their noise differently.
+All figures come from the schematics (leaf cells netlisted from xschem, estimated wire loads), none from an extracted layout or the model, which do not exist yet. Run F is `.ci/run` on a clean clone of commit 87e02a0 with an empty HOME, the circuit of this commit: every bench at every corner and mismatch sample of the configuration. Earlier runs named in `doc/failures.md` and `doc/design_review.rst`: run C is `signoff sim` of each bench on commit 7b98748, run D trim16 at tt and ss_cold on commit 63ab06d, and run E `.ci/run` on a clean clone of commit 37b8c53, whose detector still carried the range shunt.
 
 | Row | Limit | Result | Corners | Run |
 |---|---|---|---|---|
-| insertion_loss | at most 12 dB | 6.42 to 8.42 dB | tt, ss_hot, ss_cold, ff_cold | C, sparam |
-| phase_error | at most 5 deg (stretch 3) | 0.73 to 1.52 deg | all four | C, sparam |
-| return_loss_in | at least 10 dB | 17.57 to 19.56 dB | all four | C, sparam |
-| return_loss_out | at least 10 dB | 15.22 to 17.65 dB | all four | C, sparam |
-| trim_margin | at least 0.15 dB | 0.25 to 1.14 dB | all four | C, sparam |
-| small_bits (own row) | at most 0.1 dB | 0.009 to 0.070 dB | all four | C, sparam |
-| p1db | at least 5 dBm | 9.00 dBm | tt | C, p1db |
-| detector_envelope | at least 12 mV | 17.11 (ss_hot) to 30.38 mV | all four | C, detector |
-| detector_settling | at most 10 ns | 12 (tt), 14 (ss_hot), 13 (ss_cold), 9 ns (ff_cold), unmet | all four | C, detector |
-| divider_ratio | 0.889 to 0.893 | 0.89100 to 0.89134 | all four | C, divider |
-| divider_ratio_mismatch | 0.889 to 0.893 | 0.89106 to 0.89162 | tt, 10 samples | C, divider |
-| comparator_noise | at most 100 uV | 67.7 to 97.4 uV (estimate from .noise and kT/C) | all four | C, comparator |
-| comparator_resolution | at most 410 uV | 33 (ss_hot) to 389 uV (ff_cold), 195 uV at tt | all four | C, comparator |
-| comparator_resolution_mismatch | at most 410 uV | 183 to 419 uV, one sample unmet | tt, 5 samples | C, comparator |
-| supply_dip (own row) | at most 100 uV | 59.8 to 94.3 uV | all four | C, supply |
-| line_kick (own row) | at most 100 uV | 0.78 to 10.1 uV, the line within 0.17 uV of 0 V at the latch | all four | C, linekick |
-| trim16 | at most 0.5 dB | 0.114 (tt), 0.251 (ss_hot, code 7 where 6 was nearest), 0.216 (ss_cold, code 5 where 4 was nearest), 0.032 dB (ff_cold) | all four | E, trim16 |
-| trim16_mismatch | at most 0.5 dB | 0.401, 0.208 and 0.321 dB (one code above the nearest in each) | tt, 3 samples | E, trim16 |
-| calibration | at most 0.5 dB | 0.521 dB, unmet (trim8 on code 2 at 7.53 dB and trim16 on code 2 at 15.48 dB, two below the nearest code in both); run C's noise draw gave 0.208 dB (codes 3 and 3) | tt | E and C, calibrate |
-| calibration_power | at most 1 mW | 0.638 mW | tt | E, calibrate |
+| insertion_loss | at most 12 dB | 6.47 (ff_cold) to 8.43 dB (ss_hot), 7.14 dB at tt | tt, ss_hot, ss_cold, ff_cold | F, sparam |
+| phase_error | at most 5 deg (stretch 3) | 0.68 to 1.43 deg | all four | F, sparam |
+| return_loss_in | at least 10 dB | 17.57 to 19.50 dB | all four | F, sparam |
+| return_loss_out | at least 10 dB | 14.45 (ff_cold) to 17.45 dB | all four | F, sparam |
+| trim_margin | at least 0.15 dB | 0.26 (ss_hot) to 1.15 dB | all four | F, sparam |
+| small_bits (own row) | at most 0.1 dB | 0.003 to 0.068 dB | all four | F, sparam |
+| p1db | at least 5 dBm | 9.00 dBm | tt | F, p1db |
+| detector_envelope | at least 12 mV | 16.85 (ss_hot) to 30.39 mV, 20.89 mV at tt | all four | F, detector |
+| detector_settling | at most 10 ns | 13 (tt), 15 (ss_hot), 14 (ss_cold), 10 ns (ff_cold), unmet | all four | F, detector |
+| divider_ratio | 0.889 to 0.893 | 0.89119 to 0.89174 | all four | F, divider |
+| divider_ratio_mismatch | 0.889 to 0.893 | 0.89101 to 0.89206 | tt, 10 samples | F, divider |
+| comparator_noise | at most 100 uV | 67.7 to 97.4 uV (estimate from .noise and kT/C) | all four | F, comparator |
+| comparator_resolution | at most 410 uV | 33.5 (ss_hot) to 408.2 uV (ff_cold), 211.6 uV at tt | all four | F, comparator |
+| comparator_resolution_mismatch | at most 410 uV | 211.0 to 410.8 uV, one sample unmet | tt, 5 samples | F, comparator |
+| supply_dip (own row) | at most 100 uV | 49.4 to 83.6 uV | all four | F, supply |
+| line_kick (own row) | at most 100 uV | 1.8 to 12.5 uV | all four | F, linekick |
+| trim16 | at most 0.5 dB | 0.111 (tt), 0.255 (ss_hot), 0.216 (ss_cold), 0.024 dB (ff_cold) | all four | F, trim16 |
+| trim16_mismatch | at most 0.5 dB | 0.064, 0.205 and 0.319 dB | tt, 3 samples | F, trim16 |
+| calibration | at most 0.5 dB | 0.212 dB (trim8 on code 3 at 7.83 dB and trim16 on code 3 at 15.79 dB, one below the nearest code in both) | tt | F, calibrate |
+| calibration_power | at most 1 mW | 0.637 mW | tt | F, calibrate |
 | model and logic rows | | not built yet | | |
 
-The detector bench also prints the figures that the plan budgets: the decision noise is 3.00% of E at tt, 3.44% at ss_hot, 1.91% at ss_cold and 2.27% at ff_cold against the 2.5% held, the law exponents are 0.891 to 1.014 at the 16 dB level and 0.932 to 1.154 at the 8 dB level, and detector, replica and followers draw 262 to 529 uA. The comparator draws 94 to 151 uA. Those not met stand in `signoff/pending`. Noise injected at the detector's load nodes in trim16 and calibrate is an estimate from .noise, since devices are silent in a transient. Run C sized that noise before the noise deck bled the detector's held pMOS bias as well, which moved its size by 4% at tt and its time grid with it (at ss_cold that deck had no operating point). Runs D and E sized it as CI does.
+In run F the 8 dB search decided 0 1 1 and the 16 dB search 0 1 1. Its first trial (codes 4 and 3 on the two arms) lies 0.02 dB under 8 dB, within the decision noise of the threshold, and rejecting it leaves code 3, 0.17 dB under 8 dB where code 4 is 0.13 dB over. The 16 dB search, judged against the trimmed 8 dB bit plus the small bits, then kept code 3 as well.
 
-The long transients run trapezoidal steps at reltol 2e-3 with a 2.5 ps cap. `make accuracy` reran the first decision of the calibrate transient (tt, run C) at reltol 1e-4 with a 1.25 ps cap: the preamplifier's input difference at the latch was -3167.56 uV at CI's settings and -3169.16 uV at the tighter ones, 1.60 uV apart against the 41 uV allowed, and both decided 0. The two runs took 812 s and 1843 s of CPU.
+The detector bench also prints the figures that the plan budgets (run F): the decision noise is 3.10% of E at tt, 3.41% at ss_hot, 1.99% at ss_cold and 2.34% at ff_cold against the 2.5% held; the law exponents are 0.890 to 1.036 at the 16 dB level and 0.948 to 1.140 at the 8 dB level; E at the 8 dB level, -19 dBm on the 8 dB search's own device, is 24.1 mV at tt; detector, replica and followers draw 263 to 530 uA. The comparator draws 94 to 151 uA. Those not met stand in `signoff/pending`. Noise injected at the detector's load nodes in trim16 and calibrate is an estimate from .noise, since devices are silent in a transient.
 
-Rows still open, with their reasons, are in `signoff/pending`, which CI prints, and CI prints the CPU time of every bench run. In run E the benches took 391 core-minutes: 243 for the seven trim16 runs (33 to 38 minutes each), 61 for calibrate, 52 for the nine comparator runs, 11 for the fourteen divider runs and 9 for the four detector runs. Run E's sign-off failed on the calibration row alone, which stands in `signoff/pending` since; CI was not run again on the commit that added it.
+The long transients run trapezoidal steps at reltol 2e-3 with a 2.5 ps cap. `make accuracy` on this commit's circuit reran the first decision of the calibrate transient at tt at reltol 1e-4 with a 1.25 ps cap: the preamplifier's input difference at the latch was -4937.57 uV at CI's settings and -4974.80 uV at the tighter ones, 37.23 uV apart against the 41 uV allowed, and both decided 0. The two runs took 924 s and 1500 s of CPU, beside CI's runs.
+
+Rows still open, with their reasons, are in `signoff/pending`, which CI prints, and CI prints the CPU time of every bench run. In run F the benches took 364 core-minutes: 228 for the seven trim16 runs (31 to 37 minutes each), 53 for calibrate, 44 for the nine comparator runs, 14 for the four detector runs and 10 for the fourteen divider runs, and the sign-off's spec check took 3494 s on 8 cores. Run F's sign-off failed only on the calibration row, which stood in `signoff/pending` while the row was met; the row is removed since.
 
 ## Commands
 
