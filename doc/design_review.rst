@@ -152,7 +152,7 @@ Review of the first whole circuit
 The first whole circuit met the RF rows and did not calibrate. Its netlists and run
 logs were read against the plan, the calibration path was amended, and one more
 reading of the amended plan added findings 20 to 24. The numbers are those of the
-review. The last two rows are our own, found while closing the loop at typical.
+review. The rows after finding 24 are our own, found while closing the loop at typical.
 
 .. list-table::
    :header-rows: 1
@@ -265,7 +265,9 @@ review. The last two rows are our own, found while closing the loop at typical.
      - serious (simulation)
      - The detector, divider and comparator benches run at reltol 1e-5. In the whole
        circuit, where the chain drives the gate, 2e-3 and 1e-5 gave the same det and
-       held tap within 3 uV, so the long transients keep 2e-3.
+       held tap within 3 uV on the circuit of run C, and on the present circuit the
+       first decision of calibrate reads within 40 uV from 2e-3 to 1e-5 at a 2.5 ps
+       cap, so the long transients keep 2e-3.
      - ``make accuracy``, and the ceiling checks recorded in the detector and
        divider decks.
    * - The long transients miss their CPU budget (trim16 33 to 38 minutes a run and
