@@ -271,7 +271,8 @@ review. The rows after finding 24 are our own, found while closing the loop at t
      - ``make accuracy``, and the ceiling checks recorded in the detector and
        divider decks.
    * - The long transients miss their CPU budget (trim16 33 to 38 minutes a run and
-       calibrate 61 in run E, 23 to 27 and 43 in run G, against 20 and 45, and 285
+       calibrate 61 in run E, 23 to 27 and 43 in run G, 24.5 to 30.9 and 59 in run H,
+       against 20 and 45, and 285 to 360
        core-minutes in all against about 200), and a 5 ps cap, which takes about
        two thirds of the CPU, moved the first decision of calibrate by 501 uV at
        reltol 2e-3 and did not converge in reltol.

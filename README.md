@@ -26,7 +26,7 @@ The matching inductors L1 to L7 and the port returns Lin and Lout (1.7 nH to VSS
 
 ## Results
 
-All figures come from the schematics (leaf cells netlisted from xschem, estimated wire loads), none from an extracted layout or the model, which do not exist yet. Run F is `.ci/run` on a clean clone of commit 87e02a0 with an empty HOME, the circuit of this commit: every bench at every corner and mismatch sample of the configuration. Run G is the same on commit 98c7611, which changed a note in the detector's schematic and no netlist; it gave every figure of the table below as run F did, and it ran alone on the machine while run F shared it with other simulations, so the CPU figures are run G's. Earlier runs named in `doc/failures.md` and `doc/design_review.rst`: run C is `signoff sim` of each bench on commit 7b98748, run D trim16 at tt and ss_cold on commit 63ab06d, and run E `.ci/run` on a clean clone of commit 37b8c53, whose detector still carried the range shunt.
+All figures come from the schematics (leaf cells netlisted from xschem, estimated wire loads), none from an extracted layout or the model, which do not exist yet. Run F is `.ci/run` on a clean clone of commit 87e02a0 with an empty HOME, the circuit of this commit: every bench at every corner and mismatch sample of the configuration. Run G is the same on commit 98c7611, which changed a note in the detector's schematic and no netlist; it gave every figure of the table below as run F did. Run H is the same on commit 5a69df9, which changed only documents since run G, and gave the same figures again. Runs G and H ran alone on the machine and run F beside other simulations; the CPU figures below are run G's and run H's, which differ by a quarter for the same work, so the machine's speed varies from run to run. Earlier runs named in `doc/failures.md` and `doc/design_review.rst`: run C is `signoff sim` of each bench on commit 7b98748, run D trim16 at tt and ss_cold on commit 63ab06d, and run E `.ci/run` on a clean clone of commit 37b8c53, whose detector still carried the range shunt.
 
 | Row | Limit | Result | Corners | Run |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ The detector bench also prints the figures that the plan budgets (run F): the de
 
 The long transients run trapezoidal steps at reltol 2e-3 with a 2.5 ps cap. `make accuracy` on this commit's circuit reran the first decision of the calibrate transient at tt at reltol 1e-4 with a 1.25 ps cap: the preamplifier's input difference at the latch was -4937.57 uV at CI's settings and -4974.80 uV at the tighter ones, 37.23 uV apart against the 41 uV allowed, and both decided 0. The two runs took 924 s and 1500 s of CPU, beside CI's runs.
 
-Rows still open, with their reasons, are in `signoff/pending`, which CI prints, and CI prints the CPU time of every bench run. In run G the benches took 285 core-minutes: 168 for the seven trim16 runs (23 to 27 minutes each, against 20), 43 for calibrate (against 45), 41 for the nine comparator runs, 12 for the four detector runs and 9 for the fourteen divider runs, and the sign-off's spec check took 2763 s on 8 cores. Run F's sign-off failed only on the calibration row, which stood in `signoff/pending` while the row was met; the row was removed, and run G's sign-off is open on the rows of `signoff/pending` alone.
+Rows still open, with their reasons, are in `signoff/pending`, which CI prints, and CI prints the CPU time of every bench run. In run G the benches took 285 core-minutes: 168 for the seven trim16 runs (23 to 27 minutes each, against 20), 43 for calibrate (against 45), 41 for the nine comparator runs, 12 for the four detector runs and 9 for the fourteen divider runs, and the sign-off's spec check took 2763 s on 8 cores. In run H they took 360 core-minutes: 184 for trim16 (24.5 to 30.9 minutes each), 59 for calibrate, over its 45, and 65 for the comparator runs, and the spec check took 3719 s, which put CI just over the 60 minutes allowed on 8 cores. Run F's sign-off failed only on the calibration row, which stood in `signoff/pending` while the row was met; the row was removed, and run G's sign-off is open on the rows of `signoff/pending` alone.
 
 ## Commands
 
