@@ -1,7 +1,7 @@
 PDK ?= ihp-sg13g2
 export PDK
 
-CELLS := bt05 bt1 bt2 bt4 pi8 pi16 swdrv detector tapdiv comparator
+CELLS := bt05 bt1 bt2 bt4 pi8 pi16 swdrv trimdrv detector tapdiv comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] .. scripts measu
 namespace eval calbench {
     variable root [pwd]
     variable clock_ns 10.0
-    variable reset_ns 20.0
+    variable reset_ns 10.0
     variable edge_ps 100
     variable rf_dbm 0.0
     variable rf_ghz 20.0
@@ -26,8 +26,8 @@ namespace eval calbench {
     variable step_ps 2.5
     variable reltol 2e-3
     variable method trap
-    variable controls {att0 att1 att2 att3 att4 att5 t8a0 t8a1 t8a2 t8b0 t8b1 t8b2
-        t16a0 t16a1 t16a2 t16b0 t16b1 t16b2 cal_en wake nulling hold range latch}
+    variable controls {att0 att1 att2 att3 att4 att5 t8a0_b t8a1_b t8a2_b t8b0_b t8b1_b t8b2_b
+        t16a0_b t16a1_b t16a2_b t16b0_b t16b1_b t16b2_b cal_en wake nulling hold range latch}
     variable noise_nodes {xdut.xdet.load xdut.xdet.rload}
 }
 
@@ -65,7 +65,7 @@ proc calbench::dut {} {
         ".include [file join $root spice ind_q10.spice]" \
         ".include [file join $root spice chain.spice]" \
         ".include [file join $root spice prephase_analog.spice]" \
-        "xdut rfin rfout att0 att1 att2 att3 att4 att5 t8a0 t8a1 t8a2 t8b0 t8b1 t8b2 t16a0 t16a1 t16a2 t16b0 t16b1 t16b2 cal_en wake nulling hold range latch cmp det rep tap vdd 0 prephase_analog"]
+        "xdut rfin rfout att0 att1 att2 att3 att4 att5 t8a0_b t8a1_b t8a2_b t8b0_b t8b1_b t8b2_b t16a0_b t16a1_b t16a2_b t16b0_b t16b1_b t16b2_b cal_en wake nulling hold range latch cmp det rep tap vdd 0 prephase_analog"]
     return [join $lines \n]
 }
 
@@ -119,7 +119,8 @@ proc calbench::value {text name} {
 
 # STATIC STATES
 
-# Control levels of a state: att word, then the code of each Pi arm.
+# Control levels of a state: att word, then the code of each Pi arm, which the analog
+# top takes active low.
 proc calbench::levels {att t8a t8b t16a t16b} {
     variable vdd
     set out {}
@@ -128,7 +129,7 @@ proc calbench::levels {att t8a t8b t16a t16b} {
     }
     foreach {prefix code} [list t8a $t8a t8b $t8b t16a $t16a t16b $t16b] {
         for {set bit 0} {$bit < 3} {incr bit} {
-            lappend out $prefix$bit [expr {($code >> $bit) & 1 ? $vdd : 0}]
+            lappend out $prefix${bit}_b [expr {($code >> $bit) & 1 ? 0 : $vdd}]
         }
     }
     return $out
@@ -225,7 +226,9 @@ proc calbench::noise_deck {bleeds} {
     variable controls
     variable vdd
     variable noise_nodes
-    set on {cal_en nulling att0 att1 att2 att3 att4}
+    # att 31 with both arms of both Pi bits at code 0, whose active-low controls are high
+    set on {cal_en nulling att0 att1 att2 att3 att4 t8a0_b t8a1_b t8a2_b t8b0_b t8b1_b t8b2_b
+        t16a0_b t16a1_b t16a2_b t16b0_b t16b1_b t16b2_b}
     set lines [list "* prephase detector load noise" ".option sparse" [dut]]
     foreach name $controls {
         lappend lines "v$name $name 0 dc [expr {$name in $on ? $vdd : 0}]"
@@ -352,7 +355,7 @@ proc calbench::schedule {mode} {
             lappend steps [list null $t]
             set t [expr {$t + 4 * $clock_ns}]
             lappend steps [list ref $t]
-            set t [expr {$t + 4 * $clock_ns}]
+            set t [expr {$t + 3 * $clock_ns}]
             lappend steps [list test $t]
             set t [expr {$t + 3 * $clock_ns}]
         }
@@ -412,8 +415,9 @@ proc calbench::transient_deck {mode trim8_in trim16_in noise vvp args} {
         error "calbench: -decisions $decisions, the run has [llength $tests]"
     }
     if {$decisions == 0} {
+        # half a clock past the last edge: BUSY has fallen and the codes have settled
         set decisions [llength $tests]
-        set stop [expr {$end + 2 * $clock_ns}]
+        set stop [expr {$end + $clock_ns / 2.0}]
     } else {
         set stop [expr {[lindex $tests [expr {$decisions - 1}]] + 3 * $clock_ns + 1.0}]
     }
@@ -473,8 +477,8 @@ proc calbench::transient_deck {mode trim8_in trim16_in noise vvp args} {
 
     # outputs in declaration order
     set outputs {busy trim8_2 trim8_1 trim8_0 trim16_2 trim16_1 trim16_0
-        att5 att4 att3 att2 att1 att0 t8a2 t8a1 t8a0 t8b2 t8b1 t8b0
-        t16a2 t16a1 t16a0 t16b2 t16b1 t16b0 cal_en wake nulling hold range latch}
+        att5 att4 att3 att2 att1 att0 t8a2_b t8a1_b t8a0_b t8b2_b t8b1_b t8b0_b
+        t16a2_b t16a1_b t16a0_b t16b2_b t16b1_b t16b0_b cal_en wake nulling hold range latch}
     set digital_out [lmap net $outputs {set net d_$net}]
 
     set threshold [expr {$vdd / 2.0}]

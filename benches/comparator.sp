@@ -15,17 +15,17 @@ comparator testbench on the detector and divider: noise estimate, resolution thr
 .param share_step=0.03
 .param a_high={sqrt(a_balance**2 + share_step*a_ref**2)}
 .param a_low={sqrt(a_balance**2 - share_step*a_ref**2)}
-.param scale=2 rf_on=1 wake_on=1 wake_end=40n latch_at=105n latch_td=40n rsa=1e12
+.param scale=2 rf_on=1 wake_on=1 wake_end=40n latch_at=95n latch_td=40n rsa=1e12
 .csparam share_step={share_step}
 .csparam a_null={a_null}
 .csparam scale_now={scale}
 .param cm_noise=0.72 rpin=1e12 rpin_held=1e12 rbleed=1e15 hold_dc=0 enable=1
 
 * RF SOURCE
-* Wake to 40 ns, then two decisions of 110 ns. The envelope moves at each clock edge with 1 ns
+* Wake to 40 ns, then two decisions of 100 ns. The envelope moves at each clock edge with 1 ns
 * ramps as the attenuator bits settle.
-venv envelope 0 pwl(0 {a_null} 80n {a_null} 81n {a_ref} 120n {a_ref} 121n {a_high} 150n {a_high}
-+ 151n {a_null} 190n {a_null} 191n {a_ref} 230n {a_ref} 231n {a_low} 260n {a_low})
+venv envelope 0 pwl(0 {a_null} 80n {a_null} 81n {a_ref} 110n {a_ref} 111n {a_high} 140n {a_high}
++ 141n {a_null} 180n {a_null} 181n {a_ref} 210n {a_ref} 211n {a_low} 240n {a_low})
 brf emf 0 v = {scale*rf_on} * v(envelope) * sin(2*pi*20e9*time)
 rsource emf rf 50
 rload rf 0 50
@@ -38,13 +38,14 @@ xdet rf det rep wake range cal_en vdd_front 0 detector
 xdiv rep det tap 0 tapdiv
 
 * CONTROLS
-* Decisions start at 40 and 150 ns, with Ref 40 ns and Test 80 ns into each. nulling falls 0.1 ns
-* ahead of hold's rise 25 ns in, a skew between two logic outputs that the clamps must ride through.
+* Decisions start at 40 and 140 ns, with Ref 40 ns and Test 70 ns into each. The hold opens 25 ns
+* in, and nulling and hold fall together 35 ns in, where the comparator's own gates must release
+* the clamps before the hold switch closes.
 vsupply vdd 0 {vdd}
 vcal cal_en 0 dc {enable*vdd}
-vnull nulling 0 dc 0 pwl(0 {vdd} 0.1n {vdd} 24.9n {vdd} 25n 0 110n 0 110.1n {vdd}) r=0.1n td=40n
-vhold hold 0 dc {hold_dc*vdd} pwl(0 0 0.1n 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0 75n 0 75.1n {vdd} 110n {vdd}
-+ 110.1n 0) r=0.1n td=40n
+vnull nulling 0 dc 0 pwl(0 {vdd} 0.1n {vdd} 34.9n {vdd} 35n 0 100n 0 100.1n {vdd}) r=0.1n td=40n
+vhold hold 0 dc {hold_dc*vdd} pwl(0 0 0.1n 0 25n 0 25.1n {vdd} 34.9n {vdd} 35n 0 65n 0 65.1n {vdd} 100n {vdd}
++ 100.1n 0) r=0.1n td=40n
 vlatch latch 0 dc 0 pwl(0 0 0.1n 0 {latch_at} 0 {latch_at+0.1n} {vdd} {latch_at+5n} {vdd} {latch_at+5.1n} 0)
 + r=0.1n td={latch_td}
 
@@ -150,7 +151,7 @@ alterparam rpin=1e12
 alterparam rbleed=1e15
 alterparam rsa=1e12
 alterparam rf_on=1
-alterparam latch_at=105n
+alterparam latch_at=95n
 alterparam latch_td=40n
 
 * PORT LEVEL
@@ -181,7 +182,7 @@ option method=trap
 option reltol=1e-3
 save v(det) v(rep) v(tap) v(cmp) v(vdd) i(vsupply) v(xdut.held) v(xdut.sa_h) v(xdut.sa_d)
 + v(xdut.trk) v(xdut.hold_buf) v(xdut.clamp) v(xdut.clamp_b)
-tran 50p 260n 0 5p
+tran 50p 240n 0 5p
 let threshold = 0.5 * v(vdd)[0]
 let tap_rep = v(tap) - v(rep)
 let rep_det = v(rep) - v(det)
@@ -192,7 +193,7 @@ let latch_input = v(xdut.sa_h) - v(xdut.sa_d)
 * since 25 ns. The step at its input is therefore (tap - rep) at the end of Ref plus (rep - det)
 * at the latch, less (tap - rep) at 25 ns and (rep - det) at 35 ns in Null. Each is a 1 ns mean,
 * 20 periods of the tone.
-compose starts values 40e-9 150e-9
+compose starts values 40e-9 140e-9
 let steps = vector(2)
 let held_steps = vector(2)
 let inputs = vector(2)
@@ -202,9 +203,9 @@ while index lt 2
   let start = starts[index]
   let t_open = start + 25e-9
   let t_release = start + 35e-9
-  let t_ref = start + 75e-9
-  let t_latch = start + 105e-9
-  let t_read = start + 109.8e-9
+  let t_ref = start + 65e-9
+  let t_latch = start + 95e-9
+  let t_read = start + 99.8e-9
   let t_open_from = t_open - 1e-9
   let t_release_from = t_release - 1e-9
   let t_ref_from = t_ref - 1e-9
@@ -230,7 +231,7 @@ while index lt 2
   end
   let index = index + 1
 end
-meas tran cmp_kept find v(cmp) at=189.8n
+meas tran cmp_kept find v(cmp) at=179.8n
 
 * RESOLUTION
 * The preamplifier is linear over these steps, so the StrongARM's inputs at the two latch edges
@@ -262,7 +263,7 @@ meas tran release_n when v(xdut.clamp)=$&low_level fall=1 td=60n
 meas tran release_p when v(xdut.clamp_b)=$&high_level rise=1 td=60n
 meas tran close_n when v(xdut.trk)=$&low_level rise=1 td=70n
 meas tran close_p when v(xdut.hold_buf)=$&high_level fall=1 td=70n
-meas tran supply avg i(vsupply) from=40n to=260n
+meas tran supply avg i(vsupply) from=40n to=240n
 let opened = max(open_n, open_p)
 let released = max(release_n, release_p)
 let closing = min(close_n, close_p)

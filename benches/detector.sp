@@ -64,8 +64,9 @@ alter vscale dc = emf_scale
 
 * DECISION NOISE
 * One decision weighs det in Test through the preamplifier's band, the held tap at the end of Ref
-* through the hold's band, and both at the Null edge. The Null sample lies 80 ns before the latch,
-* so noise under about 2 MHz reaches the decision reduced by that double sample; integration starts there.
+* through the hold's band, and both in Null. The Null samples lie 60 ns (clamp release) and 70 ns
+* (hold opening) before the latch, so noise under about 2.3 to 2.7 MHz reaches the decision reduced
+* by that double sample; integration starts at 2 MHz, which counts a little more of it.
 * The preamplifier's band is 5 ns and the hold's 4 ns, so the Null pair leaves (Hh - Hp) of (tap - rep) uncancelled.
 noise v(rep,det) vac dec 40 2meg 20g
 setplot noise1

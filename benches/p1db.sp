@@ -4,11 +4,11 @@ Prephase input 1 dB compression in the reference state at 20 GHz
 
 .param amp=0.1
 
-* REFERENCE STATE, TRIMS AT CODE 4
+* REFERENCE STATE, TRIMS AT CODE 4 (active low, LSB first)
 vvdd vdd 0 {vdd}
 vlow low 0 0
 xchain rfin rfout low low low low low low
-+ low low vdd low low vdd low low vdd low low vdd vdd 0 chain
++ vdd vdd low vdd vdd low vdd vdd low vdd vdd low vdd 0 chain
 xdet rfout det rep 0 0 0 vdd 0 detector
 
 * 50 OHM SOURCE AND LOAD

@@ -3,6 +3,7 @@ Prephase chain S-parameters from 19 to 21 GHz in every state
 .include $ROOT/spice/chain.spice
 
 * CONTROL LEVELS
+* u is the trim bit, 1 for a leg on; the chain takes it active low.
 .param s0=0 s1=0 s2=0 s3=0 s4=0 s5=0
 .param u8a0=0 u8a1=0 u8a2=1 u8b0=0 u8b1=0 u8b2=1
 .param u16a0=0 u16a1=0 u16a2=1 u16b0=0 u16b1=0 u16b2=1
@@ -14,22 +15,22 @@ vatt2 att2 0 {s2*vdd}
 vatt3 att3 0 {s3*vdd}
 vatt4 att4 0 {s4*vdd}
 vatt5 att5 0 {s5*vdd}
-vt8a0 t8a0 0 {u8a0*vdd}
-vt8a1 t8a1 0 {u8a1*vdd}
-vt8a2 t8a2 0 {u8a2*vdd}
-vt8b0 t8b0 0 {u8b0*vdd}
-vt8b1 t8b1 0 {u8b1*vdd}
-vt8b2 t8b2 0 {u8b2*vdd}
-vt16a0 t16a0 0 {u16a0*vdd}
-vt16a1 t16a1 0 {u16a1*vdd}
-vt16a2 t16a2 0 {u16a2*vdd}
-vt16b0 t16b0 0 {u16b0*vdd}
-vt16b1 t16b1 0 {u16b1*vdd}
-vt16b2 t16b2 0 {u16b2*vdd}
+vt8a0 t8a0_b 0 {(1-u8a0)*vdd}
+vt8a1 t8a1_b 0 {(1-u8a1)*vdd}
+vt8a2 t8a2_b 0 {(1-u8a2)*vdd}
+vt8b0 t8b0_b 0 {(1-u8b0)*vdd}
+vt8b1 t8b1_b 0 {(1-u8b1)*vdd}
+vt8b2 t8b2_b 0 {(1-u8b2)*vdd}
+vt16a0 t16a0_b 0 {(1-u16a0)*vdd}
+vt16a1 t16a1_b 0 {(1-u16a1)*vdd}
+vt16a2 t16a2_b 0 {(1-u16a2)*vdd}
+vt16b0 t16b0_b 0 {(1-u16b0)*vdd}
+vt16b1 t16b1_b 0 {(1-u16b1)*vdd}
+vt16b2 t16b2_b 0 {(1-u16b2)*vdd}
 
 * CHAIN, DETECTOR LOAD AND PORTS
 xchain rfin rfout att0 att1 att2 att3 att4 att5
-+ t8a0 t8a1 t8a2 t8b0 t8b1 t8b2 t16a0 t16a1 t16a2 t16b0 t16b1 t16b2 vdd 0 chain
++ t8a0_b t8a1_b t8a2_b t8b0_b t8b1_b t8b2_b t16a0_b t16a1_b t16a2_b t16b0_b t16b1_b t16b2_b vdd 0 chain
 xdet rfout det rep 0 0 0 vdd 0 detector
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50

@@ -45,7 +45,9 @@ is not built yet, the row says so and the part stands in ``signoff/pending``.
        needs four clocks for 0.7%. Null ends half a clock before Ref, so the
        comparator's null sample is taken before the Ref state reaches RFOUT.
        Superseded by findings 12 and 24 below: followers drive the divider and
-       the latch fires 25 ns into a three-clock Test.
+       the latch fires 25 ns into a three-clock Test. Ref lasts three clocks
+       since the CPU row below, so the hold tracks the Ref level for 25 ns, as
+       det has 25 ns in Test.
      - ``calibrate`` (mode 0 contains the 8 to 16 dB handover) and
        ``detector_settling`` with the comparator attached.
    * - Detector shot noise and the gate-bias resistor were in no budget. A bit

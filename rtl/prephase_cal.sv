@@ -13,10 +13,10 @@ module prephase_cal (
     output logic [2:0] trim8,
     output logic [2:0] trim16,
     output logic [5:0] att_q,
-    output logic [2:0] trim8a,
-    output logic [2:0] trim8b,
-    output logic [2:0] trim16a,
-    output logic [2:0] trim16b,
+    output logic [2:0] trim8a_b,   // arm codes, active low: the analog top's trim drivers
+    output logic [2:0] trim8b_b,   // are single inverters
+    output logic [2:0] trim16a_b,
+    output logic [2:0] trim16b_b,
     output logic       cal_en,
     output logic       wake,
     output logic       nulling,    // null in the analog top, a keyword here
@@ -52,12 +52,13 @@ module prephase_cal (
     logic [5:0] att_cal;
     logic       clamp;         // Wake and Null
     logic       testing;       // Test
-    logic       released;      // 25 ns into Null to 5 ns into Ref
-    logic       window;        // 25 to 35 ns into Null, 35 ns into Ref to 5 ns into Test
+    logic       released;      // 35 ns into Null to 5 ns into Ref
+    logic       window;        // 25 to 35 ns into Null, 25 ns into Ref to 5 ns into Test
     logic       strobe;        // 25 ns into Test to 5 ns into the next step
 
     assign trial      = sar | (3'b001 << bit_index);
-    assign last_clock = step == TEST ? count == 2'd2 : count == 2'd3;
+    // Wake and Null last four clocks, Ref and Test three
+    assign last_clock = step == REF || step == TEST ? count == 2'd2 : count == 2'd3;
 
     // NEXT STATE
     always_comb begin
@@ -130,10 +131,10 @@ module prephase_cal (
             sar       <= 3'd0;
             trim8     <= POWER_UP_CODE;
             trim16    <= POWER_UP_CODE;
-            trim8a    <= POWER_UP_CODE;
-            trim8b    <= POWER_UP_CODE;
-            trim16a   <= POWER_UP_CODE;
-            trim16b   <= POWER_UP_CODE;
+            trim8a_b  <= ~POWER_UP_CODE;
+            trim8b_b  <= ~POWER_UP_CODE;
+            trim16a_b <= ~POWER_UP_CODE;
+            trim16b_b <= ~POWER_UP_CODE;
             att_cal   <= 6'd0;
             wake      <= 1'b0;
             range     <= 1'b0;
@@ -150,10 +151,10 @@ module prephase_cal (
             trim8     <= trim8_next;
             trim16    <= trim16_next;
 
-            trim8a  <= testing_next && !search16_next ? trial         : trim8_next;
-            trim8b  <= testing_next && !search16_next ? trial - 3'd1  : trim8_next;
-            trim16a <= testing_next &&  search16_next ? trial         : trim16_next;
-            trim16b <= testing_next &&  search16_next ? trial - 3'd1  : trim16_next;
+            trim8a_b  <= ~(testing_next && !search16_next ? trial         : trim8_next);
+            trim8b_b  <= ~(testing_next && !search16_next ? trial - 3'd1  : trim8_next);
+            trim16a_b <= ~(testing_next &&  search16_next ? trial         : trim16_next);
+            trim16b_b <= ~(testing_next &&  search16_next ? trial - 3'd1  : trim16_next);
 
             case (step_next)
                 REF:     att_cal <= search16_next ? 6'd31 : 6'd15;
@@ -175,8 +176,8 @@ module prephase_cal (
             window   <= 1'b0;
             strobe   <= 1'b0;
         end else begin
-            released <= busy && step == NULL_STEP && count[1];
-            window   <= busy && (step == NULL_STEP && count == 2'd2 || step == REF && count == 2'd3);
+            released <= busy && step == NULL_STEP && count == 2'd3;
+            window   <= busy && (step == NULL_STEP || step == REF) && count == 2'd2;
             strobe   <= busy && step == TEST && count == 2'd2;
         end
     end

@@ -1,5 +1,5 @@
 .subckt chain rfin rfout att0 att1 att2 att3 att4 att5
-+ t8a0 t8a1 t8a2 t8b0 t8b1 t8b2 t16a0 t16a1 t16a2 t16b0 t16b1 t16b2 VDD VSS
++ t8a0_b t8a1_b t8a2_b t8b0_b t8b1_b t8b2_b t16a0_b t16a1_b t16a2_b t16b0_b t16b1_b t16b2_b VDD VSS
 
 * BIT DRIVERS
 xd0 att0 on0 onb0 VDD VSS swdrv
@@ -10,19 +10,19 @@ xd4 att4 on4 onb4 VDD VSS swdrv
 xd5 att5 on5 onb5 VDD VSS swdrv
 
 * TRIM DRIVERS
-* Only y is used; the Pi arms take their trim legs on at full rail.
-xd8a0 t8a0 g8a0 nc8a0 VDD VSS swdrv
-xd8a1 t8a1 g8a1 nc8a1 VDD VSS swdrv
-xd8a2 t8a2 g8a2 nc8a2 VDD VSS swdrv
-xd8b0 t8b0 g8b0 nc8b0 VDD VSS swdrv
-xd8b1 t8b1 g8b1 nc8b1 VDD VSS swdrv
-xd8b2 t8b2 g8b2 nc8b2 VDD VSS swdrv
-xd16a0 t16a0 g16a0 nc16a0 VDD VSS swdrv
-xd16a1 t16a1 g16a1 nc16a1 VDD VSS swdrv
-xd16a2 t16a2 g16a2 nc16a2 VDD VSS swdrv
-xd16b0 t16b0 g16b0 nc16b0 VDD VSS swdrv
-xd16b1 t16b1 g16b1 nc16b1 VDD VSS swdrv
-xd16b2 t16b2 g16b2 nc16b2 VDD VSS swdrv
+* The arm codes arrive active low, and one inverter each turns the legs on at full rail.
+xd8a0 t8a0_b g8a0 VDD VSS trimdrv
+xd8a1 t8a1_b g8a1 VDD VSS trimdrv
+xd8a2 t8a2_b g8a2 VDD VSS trimdrv
+xd8b0 t8b0_b g8b0 VDD VSS trimdrv
+xd8b1 t8b1_b g8b1 VDD VSS trimdrv
+xd8b2 t8b2_b g8b2 VDD VSS trimdrv
+xd16a0 t16a0_b g16a0 VDD VSS trimdrv
+xd16a1 t16a1_b g16a1 VDD VSS trimdrv
+xd16a2 t16a2_b g16a2 VDD VSS trimdrv
+xd16b0 t16b0_b g16b0 VDD VSS trimdrv
+xd16b1 t16b1_b g16b1 VDD VSS trimdrv
+xd16b2 t16b2_b g16b2 VDD VSS trimdrv
 
 * PORT DC RETURNS
 * Every cell passes DC through its series arm, so these two hold the whole line at

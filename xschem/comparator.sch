@@ -14,7 +14,7 @@ C {ipin.sym} 40 280 0 0 {name=p7 lab=cal_en}
 C {opin.sym} 40 320 0 0 {name=p8 lab=cmp}
 C {iopin.sym} 40 360 0 0 {name=p9 lab=VDD}
 C {iopin.sym} 40 400 0 0 {name=p10 lab=VSS}
-T {The clamps stay on from nulling until the hold tracks again at the end of its Null window, so the preamplifier has 10 ns to carry the hold pedestal into the storage capacitors before they float.} 240 40 0 0 0.3 0.3 {}
+T {nulling keeps the clamps on until the hold tracks again at the end of its Null window, so the preamplifier has 10 ns to carry the hold pedestal into the storage capacitors before they float. nulling and hold fall at the same clock edge; the two gates to the clamps against the nine to the hold switch make the clamps release first.} 240 40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=MPce l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 530 0 0 {name=l1 lab=cal_b}
 C {lab_pin.sym} 220 470 0 0 {name=l2 lab=VDD}
@@ -253,186 +253,18 @@ C {sg13g2_pr/cap_cpara.sym} 600 2000 0 0 {name=Cwtap model=cparasitic C=5f spice
 C {lab_pin.sym} 600 1970 0 0 {name=l153 lab=tap}
 C {lab_pin.sym} 600 2030 0 0 {name=l154 lab=VSS}
 T {wire estimate} 640 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2000 0 0 {name=MPn1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 2030 0 0 {name=l155 lab=nd1}
-C {lab_pin.sym} 1020 1970 0 0 {name=l156 lab=VDD}
-C {lab_pin.sym} 980 2000 0 0 {name=l157 lab=nulling}
-C {lab_pin.sym} 1020 2000 0 0 {name=l158 lab=VDD}
-T {minimum logic inverter} 1040 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2000 0 0 {name=MNn1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 1970 0 0 {name=l159 lab=nd1}
-C {lab_pin.sym} 1420 2030 0 0 {name=l160 lab=VSS}
-C {lab_pin.sym} 1380 2000 0 0 {name=l161 lab=nulling}
-C {lab_pin.sym} 1420 2000 0 0 {name=l162 lab=VSS}
-T {half the pMOS width for even edges} 1440 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2000 0 0 {name=MPn2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 2030 0 0 {name=l163 lab=nd2}
-C {lab_pin.sym} 1820 1970 0 0 {name=l164 lab=VDD}
-C {lab_pin.sym} 1780 2000 0 0 {name=l165 lab=nd1}
-C {lab_pin.sym} 1820 2000 0 0 {name=l166 lab=VDD}
-T {delay stage, hold may rise this late after nulling falls} 1840 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2000 0 0 {name=MNn2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 1970 0 0 {name=l167 lab=nd2}
-C {lab_pin.sym} 2220 2030 0 0 {name=l168 lab=VSS}
-C {lab_pin.sym} 2180 2000 0 0 {name=l169 lab=nd1}
-C {lab_pin.sym} 2220 2000 0 0 {name=l170 lab=VSS}
-T {half the pMOS width for even edges} 2240 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 2000 0 0 {name=MPn3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 2030 0 0 {name=l171 lab=nd3}
-C {lab_pin.sym} 2620 1970 0 0 {name=l172 lab=VDD}
-C {lab_pin.sym} 2580 2000 0 0 {name=l173 lab=nd2}
-C {lab_pin.sym} 2620 2000 0 0 {name=l174 lab=VDD}
-T {delay stage} 2640 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 2000 0 0 {name=MNn3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 1970 0 0 {name=l175 lab=nd3}
-C {lab_pin.sym} 3020 2030 0 0 {name=l176 lab=VSS}
-C {lab_pin.sym} 2980 2000 0 0 {name=l177 lab=nd2}
-C {lab_pin.sym} 3020 2000 0 0 {name=l178 lab=VSS}
-T {half the pMOS width for even edges} 3040 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2300 0 0 {name=MPn4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 2330 0 0 {name=l179 lab=nd4}
-C {lab_pin.sym} 220 2270 0 0 {name=l180 lab=VDD}
-C {lab_pin.sym} 180 2300 0 0 {name=l181 lab=nd3}
-C {lab_pin.sym} 220 2300 0 0 {name=l182 lab=VDD}
-T {delay stage} 240 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2300 0 0 {name=MNn4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 2270 0 0 {name=l183 lab=nd4}
-C {lab_pin.sym} 620 2330 0 0 {name=l184 lab=VSS}
-C {lab_pin.sym} 580 2300 0 0 {name=l185 lab=nd3}
-C {lab_pin.sym} 620 2300 0 0 {name=l186 lab=VSS}
-T {half the pMOS width for even edges} 640 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2300 0 0 {name=MPn5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 2330 0 0 {name=l187 lab=nd5}
-C {lab_pin.sym} 1020 2270 0 0 {name=l188 lab=VDD}
-C {lab_pin.sym} 980 2300 0 0 {name=l189 lab=nd4}
-C {lab_pin.sym} 1020 2300 0 0 {name=l190 lab=VDD}
-T {delay stage} 1040 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2300 0 0 {name=MNn5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 2270 0 0 {name=l191 lab=nd5}
-C {lab_pin.sym} 1420 2330 0 0 {name=l192 lab=VSS}
-C {lab_pin.sym} 1380 2300 0 0 {name=l193 lab=nd4}
-C {lab_pin.sym} 1420 2300 0 0 {name=l194 lab=VSS}
-T {half the pMOS width for even edges} 1440 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2300 0 0 {name=MPn6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 2330 0 0 {name=l195 lab=null_late}
-C {lab_pin.sym} 1820 2270 0 0 {name=l196 lab=VDD}
-C {lab_pin.sym} 1780 2300 0 0 {name=l197 lab=nd5}
-C {lab_pin.sym} 1820 2300 0 0 {name=l198 lab=VDD}
-T {nulling delayed by six stages, so the armed latch keeps the clamps on across the 25 ns edge} 1840 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2300 0 0 {name=MNn6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 2270 0 0 {name=l199 lab=null_late}
-C {lab_pin.sym} 2220 2330 0 0 {name=l200 lab=VSS}
-C {lab_pin.sym} 2180 2300 0 0 {name=l201 lab=nd5}
-C {lab_pin.sym} 2220 2300 0 0 {name=l202 lab=VSS}
-T {half the pMOS width for even edges} 2240 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 2300 0 0 {name=MPr1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 2330 0 0 {name=l203 lab=rel_s}
-C {lab_pin.sym} 2620 2270 0 0 {name=l204 lab=VDD}
-C {lab_pin.sym} 2580 2300 0 0 {name=l205 lab=hold}
-C {lab_pin.sym} 2620 2300 0 0 {name=l206 lab=VDD}
-T {NOR of hold and null_late, clears armed once the hold tracks again} 2640 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 2300 0 0 {name=MPr2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 2330 0 0 {name=l207 lab=release}
-C {lab_pin.sym} 3020 2270 0 0 {name=l208 lab=rel_s}
-C {lab_pin.sym} 2980 2300 0 0 {name=l209 lab=null_late}
-C {lab_pin.sym} 3020 2300 0 0 {name=l210 lab=VDD}
-T {series pair of the NOR} 3040 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2600 0 0 {name=MNr1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 2570 0 0 {name=l211 lab=release}
-C {lab_pin.sym} 220 2630 0 0 {name=l212 lab=VSS}
-C {lab_pin.sym} 180 2600 0 0 {name=l213 lab=hold}
-C {lab_pin.sym} 220 2600 0 0 {name=l214 lab=VSS}
-T {NOR pull-down} 240 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2600 0 0 {name=MNr2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 2570 0 0 {name=l215 lab=release}
-C {lab_pin.sym} 620 2630 0 0 {name=l216 lab=VSS}
-C {lab_pin.sym} 580 2600 0 0 {name=l217 lab=null_late}
-C {lab_pin.sym} 620 2600 0 0 {name=l218 lab=VSS}
-T {NOR pull-down} 640 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2600 0 0 {name=MPa1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 2630 0 0 {name=l219 lab=arm_s}
-C {lab_pin.sym} 1020 2570 0 0 {name=l220 lab=VDD}
-C {lab_pin.sym} 980 2600 0 0 {name=l221 lab=release}
-C {lab_pin.sym} 1020 2600 0 0 {name=l222 lab=VDD}
-T {armed latch, set in Null, cleared by release} 1040 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2600 0 0 {name=MPa2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 2630 0 0 {name=l223 lab=armed}
-C {lab_pin.sym} 1420 2570 0 0 {name=l224 lab=arm_s}
-C {lab_pin.sym} 1380 2600 0 0 {name=l225 lab=armed_b}
-C {lab_pin.sym} 1420 2600 0 0 {name=l226 lab=VDD}
-T {series pair of the NOR} 1440 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2600 0 0 {name=MNa1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 2570 0 0 {name=l227 lab=armed}
-C {lab_pin.sym} 1820 2630 0 0 {name=l228 lab=VSS}
-C {lab_pin.sym} 1780 2600 0 0 {name=l229 lab=release}
-C {lab_pin.sym} 1820 2600 0 0 {name=l230 lab=VSS}
-T {NOR pull-down} 1840 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2600 0 0 {name=MNa2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 2570 0 0 {name=l231 lab=armed}
-C {lab_pin.sym} 2220 2630 0 0 {name=l232 lab=VSS}
-C {lab_pin.sym} 2180 2600 0 0 {name=l233 lab=armed_b}
-C {lab_pin.sym} 2220 2600 0 0 {name=l234 lab=VSS}
-T {NOR pull-down} 2240 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 2600 0 0 {name=MPb1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 2630 0 0 {name=l235 lab=armb_s}
-C {lab_pin.sym} 2620 2570 0 0 {name=l236 lab=VDD}
-C {lab_pin.sym} 2580 2600 0 0 {name=l237 lab=nulling}
-C {lab_pin.sym} 2620 2600 0 0 {name=l238 lab=VDD}
-T {second NOR of the armed latch, set by nulling} 2640 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 2600 0 0 {name=MPb2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 2630 0 0 {name=l239 lab=armed_b}
-C {lab_pin.sym} 3020 2570 0 0 {name=l240 lab=armb_s}
-C {lab_pin.sym} 2980 2600 0 0 {name=l241 lab=armed}
-C {lab_pin.sym} 3020 2600 0 0 {name=l242 lab=VDD}
-T {series pair of the NOR} 3040 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2900 0 0 {name=MNb1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 2870 0 0 {name=l243 lab=armed_b}
-C {lab_pin.sym} 220 2930 0 0 {name=l244 lab=VSS}
-C {lab_pin.sym} 180 2900 0 0 {name=l245 lab=nulling}
-C {lab_pin.sym} 220 2900 0 0 {name=l246 lab=VSS}
-T {NOR pull-down} 240 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2900 0 0 {name=MNb2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 2870 0 0 {name=l247 lab=armed_b}
-C {lab_pin.sym} 620 2930 0 0 {name=l248 lab=VSS}
-C {lab_pin.sym} 580 2900 0 0 {name=l249 lab=armed}
-C {lab_pin.sym} 620 2900 0 0 {name=l250 lab=VSS}
-T {NOR pull-down} 640 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2900 0 0 {name=MPc1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 2930 0 0 {name=l251 lab=aoi_s}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2900 0 0 {name=MPc1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 2930 0 0 {name=l251 lab=clamp_b}
 C {lab_pin.sym} 1020 2870 0 0 {name=l252 lab=VDD}
-C {lab_pin.sym} 980 2900 0 0 {name=l253 lab=null_late}
+C {lab_pin.sym} 980 2900 0 0 {name=l253 lab=nulling}
 C {lab_pin.sym} 1020 2900 0 0 {name=l254 lab=VDD}
-T {clamp_b = NOT(null_late OR (hold AND armed))} 1040 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2900 0 0 {name=MPc2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 2930 0 0 {name=l255 lab=clamp_b}
-C {lab_pin.sym} 1420 2870 0 0 {name=l256 lab=aoi_s}
-C {lab_pin.sym} 1380 2900 0 0 {name=l257 lab=hold}
-C {lab_pin.sym} 1420 2900 0 0 {name=l258 lab=VDD}
-T {parallel pair of the AOI} 1440 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2900 0 0 {name=MPc3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 2930 0 0 {name=l259 lab=clamp_b}
-C {lab_pin.sym} 1820 2870 0 0 {name=l260 lab=aoi_s}
-C {lab_pin.sym} 1780 2900 0 0 {name=l261 lab=armed}
-C {lab_pin.sym} 1820 2900 0 0 {name=l262 lab=VDD}
-T {parallel pair of the AOI} 1840 2840 0 0 0.2 0.2 {}
+T {minimum logic inverter, clamp_b = NOT nulling} 1040 2840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2900 0 0 {name=MNc1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 2870 0 0 {name=l263 lab=clamp_b}
 C {lab_pin.sym} 2220 2930 0 0 {name=l264 lab=VSS}
-C {lab_pin.sym} 2180 2900 0 0 {name=l265 lab=null_late}
+C {lab_pin.sym} 2180 2900 0 0 {name=l265 lab=nulling}
 C {lab_pin.sym} 2220 2900 0 0 {name=l266 lab=VSS}
-T {AOI pull-down} 2240 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 2900 0 0 {name=MNc2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 2870 0 0 {name=l267 lab=clamp_b}
-C {lab_pin.sym} 2620 2930 0 0 {name=l268 lab=aoi_n}
-C {lab_pin.sym} 2580 2900 0 0 {name=l269 lab=hold}
-C {lab_pin.sym} 2620 2900 0 0 {name=l270 lab=VSS}
-T {series pair of the AOI} 2640 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 2900 0 0 {name=MNc3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 2870 0 0 {name=l271 lab=aoi_n}
-C {lab_pin.sym} 3020 2930 0 0 {name=l272 lab=VSS}
-C {lab_pin.sym} 2980 2900 0 0 {name=l273 lab=armed}
-C {lab_pin.sym} 3020 2900 0 0 {name=l274 lab=VSS}
-T {series pair of the AOI} 3040 2840 0 0 0.2 0.2 {}
+T {half the pMOS width for even edges} 2240 2840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 3200 0 0 {name=MPc4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 3230 0 0 {name=l275 lab=clamp}
 C {lab_pin.sym} 220 3170 0 0 {name=l276 lab=VDD}

@@ -4,7 +4,7 @@
 module tb_prephase_cal;
 
     localparam real CLOCK_NS = 10.0;
-    localparam int  SEARCH_CLOCKS = 37;
+    localparam int  SEARCH_CLOCKS = 34;
 
     logic       clk = 1'b0;
     logic       clock_on = 1'b1;
@@ -15,7 +15,12 @@ module tb_prephase_cal;
     logic [2:0] trim16_in = 3'd0;
     logic       cmp = 1'b0;
     logic       busy, cal_en, wake, nulling, hold, range, latch;
-    logic [2:0] trim8, trim16, trim8a, trim8b, trim16a, trim16b;
+    logic [2:0] trim8, trim16, trim8a_b, trim8b_b, trim16a_b, trim16b_b;
+    logic [2:0] trim8a, trim8b, trim16a, trim16b;   // arm codes, active high
+    assign trim8a  = ~trim8a_b;
+    assign trim8b  = ~trim8b_b;
+    assign trim16a = ~trim16a_b;
+    assign trim16b = ~trim16b_b;
     logic [5:0] att_q;
 
     real exact8 = 2.6;   // code at which each bit would be exact
@@ -71,15 +76,15 @@ module tb_prephase_cal;
         expect_edge("wake", 0, start + 40.0);
         expect_edge("nulling", 1, start);
         for (int decision = 0; decision < 3; decision++) begin
-            null_start = start + 40.0 + 110.0 * decision;
+            null_start = start + 40.0 + 100.0 * decision;
             if (decision > 0) expect_edge("nulling", 1, null_start);
-            expect_edge("nulling", 0, null_start + 25.0);
             expect_edge("hold", 1, null_start + 25.0);
+            expect_edge("nulling", 0, null_start + 35.0);
             expect_edge("hold", 0, null_start + 35.0);
-            expect_edge("hold", 1, null_start + 75.0);
-            expect_edge("latch", 1, null_start + 105.0);
-            expect_edge("latch", 0, null_start + 110.0);
-            expect_edge("hold", 0, null_start + 110.0);
+            expect_edge("hold", 1, null_start + 65.0);
+            expect_edge("latch", 1, null_start + 95.0);
+            expect_edge("latch", 0, null_start + 100.0);
+            expect_edge("hold", 0, null_start + 100.0);
         end
     endtask
 
@@ -128,11 +133,11 @@ module tb_prephase_cal;
     task automatic check_state(input int clock);
         int  place = clock % SEARCH_CLOCKS;
         bit  coarse = mode == 2'd0 && clock < SEARCH_CLOCKS;
-        int  phase = (place - 4) % 11;
-        bit  test = place >= 4 && phase >= 8;
+        int  phase = (place - 4) % 10;
+        bit  test = place >= 4 && phase >= 7;
         logic [5:0] want;
         if (place < 4 || phase < 4) want = 6'd63;
-        else if (phase < 8)         want = coarse ? 6'd15 : 6'd31;
+        else if (phase < 7)         want = coarse ? 6'd15 : 6'd31;
         else                        want = coarse ? 6'd16 : 6'd32;
         if (att_q !== want || cal_en !== 1'b1 || range !== coarse) state_errors++;
         if (test && coarse)
@@ -158,7 +163,7 @@ module tb_prephase_cal;
         clock_on = 1'b1;
         #7;
         check($sformatf("mode %0d outputs known in reset", new_mode),
-              !$isunknown({busy, trim8, trim16, att_q, trim8a, trim8b, trim16a, trim16b,
+              !$isunknown({busy, trim8, trim16, att_q, trim8a_b, trim8b_b, trim16a_b, trim16b_b,
                            cal_en, wake, nulling, hold, range, latch}));
         latches = 0;
         busy_clocks = 0;
@@ -207,7 +212,7 @@ module tb_prephase_cal;
         check("mode 0 trim8 rounds 2.6 up to 3", trim8 == 3'd3);
         check("mode 0 trim16 rounds 5.3 down to 5", trim16 == 3'd5);
         check("mode 0 six decisions", latches == 6);
-        check("mode 0 lasts 74 clocks", busy_clocks == 74);
+        check("mode 0 lasts 68 clocks", busy_clocks == 68);
         passes_att("mode 0");
 
         exact8 = 6.9;
@@ -242,7 +247,7 @@ module tb_prephase_cal;
         check("mode 1 keeps trim8 preset", trim8 == 3'd6);
         check("mode 1 trim16 rounds 3.4 to 3", trim16 == 3'd3);
         check("mode 1 three decisions", latches == 3);
-        check("mode 1 lasts 37 clocks", busy_clocks == 37);
+        check("mode 1 lasts 34 clocks", busy_clocks == 34);
         passes_att("mode 1");
 
         exact16 = 0.45;

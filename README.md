@@ -92,22 +92,22 @@ The project needs `signoff`, ngspice 45 with XSPICE and d_cosim, Icarus Verilog 
 
 ## Calibration
 
-The search runs the 8 dB bit first and then the 16 dB bit, 37 clocks each, so a full calibration takes 74 clocks (740 ns at 100 MHz). Each search starts with Wake, which biases the detector's input device for that search: `range` turns on the cascode of M3B in the 8 dB search and of M3 in the 16 dB search, and parks the other device's gate. Both coupling caps hang on RFOUT in every state, so `range` does not move the port. Three decisions follow, MSB first, each of Null (all bits on), Ref (the smaller bits) and Test (the bit under search). In Test, arm a of the Pi under search takes the trial code and arm b one code less, so the search rounds to the nearest code.
+The search runs the 8 dB bit first and then the 16 dB bit, 34 clocks each, so a full calibration takes 68 clocks (680 ns at 100 MHz). Each search starts with Wake, which biases the detector's input device for that search: `range` turns on the cascode of M3B in the 8 dB search and of M3 in the 16 dB search, and parks the other device's gate. Both coupling caps hang on RFOUT in every state, so `range` does not move the port. Three decisions follow, MSB first, each of Null (all bits on), Ref (the smaller bits) and Test (the bit under search). In Test, arm a of the Pi under search takes the trial code and arm b one code less, so the search rounds to the nearest code.
 
 | Step | Clocks | att_q | wake | nulling | hold |
 |---|---|---|---|---|---|
 | Wake | 4 | 63 | 1 | 1 | 0 |
-| Null | 4 | 63 | 0 | 1, falls 15 ns before Ref | 1 from 15 ns to 5 ns before Ref |
-| Ref | 4 | 15 (8 dB search) or 31 (16 dB search) | 0 | 0 | 1 from 5 ns before Test |
+| Null | 4 | 63 | 0 | 1, falls 5 ns before Ref | 1 from 15 ns to 5 ns before Ref |
+| Ref | 3 | 15 (8 dB search) or 31 (16 dB search) | 0 | 0 | 1 from 5 ns before Test |
 | Test | 3 | 16 or 32 | 0 | 0 | 1 |
 
-`hold` high opens the tap's hold switch. In Null the hold opens at the falling clock edge at which `nulling` falls, while the clamps on the offset storage stay on until `hold` falls again 10 ns later. Delay stages close the switch just after the clamps release, so the switch's pedestal is stored with the preamplifier's offset. The hold opens again at the falling edge before Test, at nearly the same voltage, and the pedestal cancels. `latch` rises at the falling edge in the third Test clock, 25 ns into Test, and falls at the next rising edge, where the logic reads `cmp`. `range` is high through the 8 dB search. Every control edge comes from a clock edge through flip-flops of `prephase_cal`.
+`hold` high opens the tap's hold switch. In Null the hold opens at a falling clock edge, 15 ns before Ref, while `nulling` keeps the clamps on the offset storage on for 10 ns more, so the preamplifier carries the switch's pedestal into the storage capacitors. `nulling` and `hold` then fall at the same falling edge, 5 ns before Ref; the clamps are two gates from `nulling` and the hold switch nine from `hold`, so the clamps release first and the pedestal is stored with the preamplifier's offset. Ref lasts three clocks, so the hold tracks the Ref level for 25 ns, as det has 25 ns in Test. The hold opens again at the falling edge before Test, at nearly the same voltage, and the pedestal cancels. `latch` rises at the falling edge in the third Test clock, 25 ns into Test, and falls at the next rising edge, where the logic reads `cmp`. `range` is high through the 8 dB search. Every control edge comes from a clock edge through flip-flops of `prephase_cal`.
 
 ## Tree
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf cells: bt05, bt1, bt2, bt4, pi8, pi16, swdrv, detector, tapdiv, comparator |
+| `xschem/` | Leaf cells: bt05, bt1, bt2, bt4, pi8, pi16, swdrv, trimdrv, detector, tapdiv, comparator |
 | `spice/` | Levels above: the chain with its inductors, the analog top |
 | `rtl/` | `prephase_cal.sv`, the calibration logic |
 | `benches/` | ngspice decks and Tcl command benches |

@@ -52,7 +52,7 @@ These came up while the detector was rebuilt as a common source near an inversio
 
 These came up while the comparator was rebuilt with its hold returned to rep, no input capacitors and offset storage at the preamplifier's output. The figures are from the comparator bench with a front end of two pMOS followers and a 3 kOhm string standing in for the detector and divider.
 
-- **The pedestal was not stored when the clamps released a few gate delays after the hold opened.** The hold's pedestal reaches the storage capacitors only through the preamplifier's 4 to 6 ns band, so a release a few gate delays later stores almost none of it. At tt the decision carried about 0.96 mV of offset. The clamps now stay on until the hold closes again, 10 ns after it opened, which stores 85 to 90% of the pedestal. A small latch in the comparator, set by `nulling`, holds the clamps until `hold` falls, and nine delay stages make the hold switch close after the clamps release. The null samples of det and of the held tap are then 10 ns apart, so their detector noise no longer cancels.
+- **The pedestal was not stored when the clamps released a few gate delays after the hold opened.** The hold's pedestal reaches the storage capacitors only through the preamplifier's 4 to 6 ns band, so a release a few gate delays later stores almost none of it. At tt the decision carried about 0.96 mV of offset. The clamps now stay on until the hold closes again, 10 ns after it opened, which stores 85 to 90% of the pedestal. A small latch in the comparator, set by `nulling`, holds the clamps until `hold` falls, and nine delay stages make the hold switch close after the clamps release. The null samples of det and of the held tap are then 10 ns apart, so their detector noise no longer cancels. The logic now drops `nulling` at the edge where `hold` falls, and the latch is gone (second CPU attempt, below).
 - **The storage capacitors loaded the preamplifier in Null.** Clamped, they set a 21 ns output pole, which carried 0.4 to 1 mV from one decision into the next. They are 0.12 pF, and the band capacitor is switched in only outside Null.
 - **The hold switch kicked rep and det through the tap and the divider.** Tens of millivolts were left, and their tail was stored. Tap-side dummies now take the tap side's share of the channel charge.
 - **A 3 pF hold did not track within Null.** The held tap tracks for 25 ns in Null, and with rep's follower in its path the time constant was 5.8 ns, which left 1 to 2% of E. The hold is 1.9 pF.
@@ -107,3 +107,4 @@ These came up on the amended calibration path (port returns, buffered detector, 
 - **A biased idle device under an off cascode loaded RFOUT (second attempt).** With the cascodes steered and both gates biased in Wake, M3 sat in the 8 dB search with its gate at the Wake bias, its channel formed and no drain current, and through its channel the 4.4 pF coupling cap loaded RFOUT: the port fell 1.3 dB with range high and the 8 dB step read 0.13 dB large (the AC run above). Parking the idle gate as well (the third, kept) removed both.
 - **Decoupling the cascode bias did not speed det.** With the pass gates, det and the tap settle in 13 ns at tt, against 12 ns with M4's gate on casc directly. 96 fF from casc to VSS gave 13 ns, the same on each steered cascode gate 14 ns, and pass gates of 6 um instead of 2 um 13 ns (detector bench, tt, second attempt's cell). The 2 um pass gates stay.
 - **A coarser time step did not keep a decision within a tenth of half a trim step (CPU budget).** CI's run E took 33 to 38 CPU minutes for each trim16 run and 61 for calibrate, against 20 and 45. A 5 ps cap takes about two thirds of the CPU of 2.5 ps, but the first decision of calibrate at tt (one decision, scratch runs on this commit's circuit) read -4442.6 uV at reltol 2e-3 against -4943.7 uV at 2.5 ps and 1e-4, and at 5 ps it kept moving with the tolerance (-4546.7 at 5e-4, -4907.4 at 1e-4, -5065.2 at 5e-5, -5162.6 uV at 1e-5), while at 2.5 ps it read -4937.6, -4943.7 and -4977.7 uV at 2e-3, 1e-4 and 1e-5. 4 ps read -4741.1 uV at 2e-3 and 6.25 ps -3899.1 uV. The cap stays at 2.5 ps. A 10 ns slice of the whole circuit at 2.5 ps and 2e-3 took 49.0 s with the comparator, 24.5 s without it, 21.9 s without the divider as well and 19.4 s for the chain alone: the comparator's 112 transistors are half the cost of each step, and its delay stages are about a quarter of those transistors. In run G, alone on the machine, a trim16 run took 23 to 27 CPU minutes and calibrate 43, 285 core-minutes in all. Not fixed; the cpu-budget row stands in `signoff/pending`.
+- **The CPU budget was still missed after the comparator and driver cuts (second attempt).** The load of the device models is 85% of each step (a 4 ns slice at tt: 12.2 s of 14.7 s), so the cost follows the transistor count, and ngspice's KLU solver took that slice in 14.7 s against 15.1 s and warned of a singular matrix at two nodes, so the default solver stays. Three cuts were made. The comparator's clamp latch and its six-stage nulling delay went into the logic, which now drops `nulling` at the edge where the hold closes (28 transistors). Each trim bit of a Pi arm is driven by one inverter from an active-low arm code where swdrv's two stages served one used output (24 transistors). Ref lasts three clocks, the shorter of the architecture's two lengths, reset 10 ns and the transient stops half a clock after BUSY falls, so a trim16 run covers 360 ns of circuit against 415 and calibrate 700 against 785. The whole circuit has 218 transistors against 270, and the same slice took 22.4 s against 26.4 s for the old circuit side by side (scratch decks, tt). The slice's time also depends on what else runs: the old circuit took 15.1 s beside one other ngspice run and 22.5 to 26.4 s beside six to eight, so a CI run, which keeps all eight cores busy, reads about 1.5 times the CPU of a run alone.
