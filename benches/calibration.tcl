@@ -16,10 +16,11 @@ namespace eval calbench {
     # The held detector gates carry milliamperes of 20 GHz displacement current, and the
     # Newton residual that reltol allows can be pumped into them as charge. Driven from
     # a behavioural source the detector alone drifted 19 mV in 110 ns at reltol 2e-3 and
-    # 8 uV at 1e-5. Driven by the chain, the first decision of calibrate at tt put
-    # -4937.6 uV on the preamplifier's input at the latch at 2e-3, -4943.7 uV at 1e-4 and
-    # -4977.7 uV at 1e-5 with a 2.5 ps cap, within a tenth of half a trim step (41 uV),
-    # so the long transients keep 2e-3. A 5 ps cap takes about two thirds of the CPU, but
+    # 8 uV at 1e-5. Driven by the chain (circuit of commit 87e02a0), the first decision of
+    # calibrate at tt put -4937.6 uV on the preamplifier's input at the latch at 2e-3,
+    # -4943.7 uV at 1e-4 and -4977.7 uV at 1e-5 with a 2.5 ps cap, within a tenth of half a
+    # trim step (41 uV), so the long transients keep 2e-3. On commit 411a653 the accuracy
+    # bench reads -6240.1 uV at these settings and -6274.6 uV at half the step and 1e-4. A 5 ps cap takes about two thirds of the CPU, but
     # there the same decision read -4442.6 uV at 2e-3, -4907.4 uV at 1e-4 and -5162.6 uV
     # at 1e-5. Gear damps the 20 GHz tone and reads the envelope 14% low at 2.5 ps. The
     # accuracy bench checks these settings against a tighter tolerance and half the step.

@@ -267,21 +267,30 @@ review. The rows after finding 24 are our own, found while closing the loop at t
      - serious (simulation)
      - The detector, divider and comparator benches run at reltol 1e-5. In the whole
        circuit, where the chain drives the gate, 2e-3 and 1e-5 gave the same det and
-       held tap within 3 uV on the circuit of run C, and on the present circuit the
-       first decision of calibrate reads within 40 uV from 2e-3 to 1e-5 at a 2.5 ps
-       cap, so the long transients keep 2e-3.
+       held tap within 3 uV on the circuit of run C, and on the circuit of runs F
+       to H the first decision of calibrate read within 40 uV from 2e-3 to 1e-5 at
+       a 2.5 ps cap, so the long transients keep 2e-3. On commit 411a653 (run I's
+       circuit) ``make accuracy`` reads 34.6 uV between CI's settings and half the
+       step at 1e-4.
      - ``make accuracy``, and the ceiling checks recorded in the detector and
        divider decks.
    * - The long transients miss their CPU budget (trim16 33 to 38 minutes a run and
        calibrate 61 in run E, 23 to 27 and 43 in run G, 24.5 to 30.9 and 59 in run H,
-       against 20 and 45, and 285 to 360
+       24.0 to 26.3 and 49.1 in run I, against 20 and 45, and 285 to 360
        core-minutes in all against about 200), and a 5 ps cap, which takes about
        two thirds of the CPU, moved the first decision of calibrate by 501 uV at
        reltol 2e-3 and did not converge in reltol.
      - moderate (simulation)
-     - None yet. The cap stays at 2.5 ps, where the same decision reads within
-       40 uV from reltol 2e-3 to 1e-5. The comparator is half the cost of each
-       step, and the next lever is its transistor count.
+     - Partly. The cap stays at 2.5 ps, where the same decision reads within
+       40 uV from reltol 2e-3 to 1e-5. Device models take 85% of each step, so
+       the transistor count was cut from 270 to 218: the logic drops ``nulling``
+       at the edge where the hold closes, which removes the comparator's clamp
+       latch and nulling delay, and each trim bit has one inverter from an
+       active-low arm code. Ref lasts three clocks, reset 10 ns, and the
+       transients stop half a clock after BUSY falls (360 ns a trim16 run
+       against 415). KLU saved 3% of a slice and warned of a singular matrix,
+       so the default solver stays. Run I took 307 core-minutes and 56 minutes
+       of ``.ci/run``; the per-run figures still exceed the budget.
      - The CPU report that CI prints, ``make accuracy``, and the ``cpu-budget``
        row in ``signoff/pending``.
    * - With any XSPICE device present, ngspice drops trtol to 1, and at a tight

@@ -26,39 +26,39 @@ The matching inductors L1 to L7 and the port returns Lin and Lout (1.7 nH to VSS
 
 ## Results
 
-All figures come from the schematics (leaf cells netlisted from xschem, estimated wire loads), none from an extracted layout or the model, which do not exist yet. Run F is `.ci/run` on a clean clone of commit 87e02a0 with an empty HOME, the circuit of this commit: every bench at every corner and mismatch sample of the configuration. Run G is the same on commit 98c7611, which changed a note in the detector's schematic and no netlist; it gave every figure of the table below as run F did. Run H is the same on commit 5a69df9, which changed only documents since run G, and gave the same figures again. Runs G and H ran alone on the machine and run F beside other simulations; the CPU figures below are run G's and run H's, which differ by a quarter for the same work, so the machine's speed varies from run to run. Earlier runs named in `doc/failures.md` and `doc/design_review.rst`: run C is `signoff sim` of each bench on commit 7b98748, run D trim16 at tt and ss_cold on commit 63ab06d, and run E `.ci/run` on a clean clone of commit 37b8c53, whose detector still carried the range shunt.
+All figures come from the schematics (leaf cells netlisted from xschem, estimated wire loads), none from an extracted layout or the model, which do not exist yet. Run I is `.ci/run` on a clean clone of commit 411a653 with an empty HOME, the circuit of this commit: every bench at every corner and mismatch sample of the configuration. Runs F, G and H were the same on the circuit before it (commits 87e02a0, 98c7611 and 5a69df9, identical figures), whose comparator held its clamps with its own latch and delay chain, whose trim bits had two-stage drivers and whose Ref lasted four clocks. Run I gave the RF rows, the detector's rows and budgets and the supply dip as run F did. The mismatch samples of the comparator, divider and trim16 are other draws in run I, since ngspice draws in netlist order and the comparator lost 28 transistors. Earlier runs named in `doc/failures.md` and `doc/design_review.rst`: run C is `signoff sim` of each bench on commit 7b98748, run D trim16 at tt and ss_cold on commit 63ab06d, and run E `.ci/run` on a clean clone of commit 37b8c53, whose detector still carried the range shunt.
 
 | Row | Limit | Result | Corners | Run |
 |---|---|---|---|---|
-| insertion_loss | at most 12 dB | 6.47 (ff_cold) to 8.43 dB (ss_hot), 7.14 dB at tt | tt, ss_hot, ss_cold, ff_cold | F, sparam |
-| phase_error | at most 5 deg (stretch 3) | 0.68 to 1.43 deg | all four | F, sparam |
-| return_loss_in | at least 10 dB | 17.57 to 19.50 dB | all four | F, sparam |
-| return_loss_out | at least 10 dB | 14.45 (ff_cold) to 17.45 dB | all four | F, sparam |
-| trim_margin | at least 0.15 dB | 0.26 (ss_hot) to 1.15 dB | all four | F, sparam |
-| small_bits (own row) | at most 0.1 dB | 0.003 to 0.068 dB | all four | F, sparam |
-| p1db | at least 5 dBm | 9.00 dBm | tt | F, p1db |
-| detector_envelope | at least 12 mV | 16.85 (ss_hot) to 30.39 mV, 20.89 mV at tt | all four | F, detector |
-| detector_settling | at most 10 ns | 13 (tt), 15 (ss_hot), 14 (ss_cold), 10 ns (ff_cold), unmet | all four | F, detector |
-| divider_ratio | 0.889 to 0.893 | 0.89119 to 0.89174 | all four | F, divider |
-| divider_ratio_mismatch | 0.889 to 0.893 | 0.89101 to 0.89206 | tt, 10 samples | F, divider |
-| comparator_noise | at most 100 uV | 67.7 to 97.4 uV (estimate from .noise and kT/C) | all four | F, comparator |
-| comparator_resolution | at most 410 uV | 33.5 (ss_hot) to 408.2 uV (ff_cold), 211.6 uV at tt | all four | F, comparator |
-| comparator_resolution_mismatch | at most 410 uV | 211.0 to 410.8 uV, one sample unmet | tt, 5 samples | F, comparator |
-| supply_dip (own row) | at most 100 uV | 49.4 to 83.6 uV | all four | F, supply |
-| line_kick (own row) | at most 100 uV | 1.8 to 12.5 uV | all four | F, linekick |
-| trim16 | at most 0.5 dB | 0.111 (tt), 0.255 (ss_hot), 0.216 (ss_cold), 0.024 dB (ff_cold) | all four | F, trim16 |
-| trim16_mismatch | at most 0.5 dB | 0.064, 0.205 and 0.319 dB | tt, 3 samples | F, trim16 |
-| calibration | at most 0.5 dB | 0.212 dB (trim8 on code 3 at 7.83 dB and trim16 on code 3 at 15.79 dB, one below the nearest code in both) | tt | F, calibrate |
-| calibration_power | at most 1 mW | 0.637 mW | tt | F, calibrate |
+| insertion_loss | at most 12 dB | 6.47 (ff_cold) to 8.43 dB (ss_hot), 7.14 dB at tt | tt, ss_hot, ss_cold, ff_cold | I, sparam |
+| phase_error | at most 5 deg (stretch 3) | 0.67 to 1.42 deg | all four | I, sparam |
+| return_loss_in | at least 10 dB | 17.57 to 19.50 dB | all four | I, sparam |
+| return_loss_out | at least 10 dB | 14.45 (ff_cold) to 17.45 dB | all four | I, sparam |
+| trim_margin | at least 0.15 dB | 0.26 (ss_hot) to 1.16 dB | all four | I, sparam |
+| small_bits (own row) | at most 0.1 dB | 0.003 to 0.068 dB | all four | I, sparam |
+| p1db | at least 5 dBm | 9.00 dBm | tt | I, p1db |
+| detector_envelope | at least 12 mV | 16.85 (ss_hot) to 30.39 mV, 20.89 mV at tt | all four | I, detector |
+| detector_settling | at most 10 ns | 13 (tt), 15 (ss_hot), 14 (ss_cold), 10 ns (ff_cold), unmet | all four | I, detector |
+| divider_ratio | 0.889 to 0.893 | 0.89108 to 0.89166 | all four | I, divider |
+| divider_ratio_mismatch | 0.889 to 0.893 | 0.89118 to 0.89273 | tt, 10 samples | I, divider |
+| comparator_noise | at most 100 uV | 67.7 to 97.4 uV (estimate from .noise and kT/C) | all four | I, comparator |
+| comparator_resolution | at most 410 uV | 15.8 (ss_hot) to 395.5 uV (ff_cold), 198.6 uV at tt | all four | I, comparator |
+| comparator_resolution_mismatch | at most 410 uV | 163.9 to 443.5 uV, one sample unmet | tt, 5 samples | I, comparator |
+| supply_dip (own row) | at most 100 uV | 49.4 to 83.6 uV | all four | I, supply |
+| line_kick (own row) | at most 100 uV | 1.5 to 13.5 uV | all four | I, linekick |
+| trim16 | at most 0.5 dB | 0.111 (tt), 0.255 (ss_hot), 0.216 (ss_cold), 0.023 dB (ff_cold) | all four | I, trim16 |
+| trim16_mismatch | at most 0.5 dB | 0.082, 0.334 and 0.057 dB | tt, 3 samples | I, trim16 |
+| calibration | at most 0.5 dB | 0.175 dB (trim8 on code 3 at 7.83 dB, one below the nearest, and trim16 on code 4 at 16.11 dB, the nearest) | tt | I, calibrate |
+| calibration_power | at most 1 mW | 0.636 mW | tt | I, calibrate |
 | model and logic rows | | not built yet | | |
 
-In run F the 8 dB search decided 0 1 1 and the 16 dB search 0 1 1. Its first trial (codes 4 and 3 on the two arms) lies 0.02 dB under 8 dB, within the decision noise of the threshold, and rejecting it leaves code 3, 0.17 dB under 8 dB where code 4 is 0.13 dB over. The 16 dB search, judged against the trimmed 8 dB bit plus the small bits, then kept code 3 as well.
+In run I the 8 dB search decided 0 1 1 and the 16 dB search 1 0 0. The 8 dB search's first trial (codes 4 and 3 on the two arms) lies 0.02 dB under 8 dB, within the decision noise of the threshold, and rejecting it leaves code 3, 0.17 dB under 8 dB where code 4 is 0.13 dB over, as in run F. The 16 dB search, judged against the trimmed 8 dB bit plus the small bits, kept code 4, where run F kept code 3.
 
-The detector bench also prints the figures that the plan budgets (run F): the decision noise is 3.10% of E at tt, 3.41% at ss_hot, 1.99% at ss_cold and 2.34% at ff_cold against the 2.5% held; the law exponents are 0.890 to 1.036 at the 16 dB level and 0.948 to 1.140 at the 8 dB level; E at the 8 dB level, -19 dBm on the 8 dB search's own device, is 24.1 mV at tt; detector, replica and followers draw 263 to 530 uA. The comparator draws 94 to 151 uA. Those not met stand in `signoff/pending`. Noise injected at the detector's load nodes in trim16 and calibrate is an estimate from .noise, since devices are silent in a transient.
+The detector bench also prints the figures that the plan budgets (runs F and I alike): the decision noise is 3.10% of E at tt, 3.41% at ss_hot, 1.99% at ss_cold and 2.34% at ff_cold against the 2.5% held; the law exponents are 0.890 to 1.036 at the 16 dB level and 0.948 to 1.140 at the 8 dB level; E at the 8 dB level, -19 dBm on the 8 dB search's own device, is 24.1 mV at tt; detector, replica and followers draw 263 to 530 uA. The comparator draws 94.0 to 151.0 uA (run I). Those not met stand in `signoff/pending`. Noise injected at the detector's load nodes in trim16 and calibrate is an estimate from .noise, since devices are silent in a transient.
 
-The long transients run trapezoidal steps at reltol 2e-3 with a 2.5 ps cap. `make accuracy` on this commit's circuit reran the first decision of the calibrate transient at tt at reltol 1e-4 with a 1.25 ps cap: the preamplifier's input difference at the latch was -4937.57 uV at CI's settings and -4974.80 uV at the tighter ones, 37.23 uV apart against the 41 uV allowed, and both decided 0. The two runs took 924 s and 1500 s of CPU, beside CI's runs.
+The long transients run trapezoidal steps at reltol 2e-3 with a 2.5 ps cap. `make accuracy` on commit 411a653 reran the first decision of the calibrate transient at tt at reltol 1e-4 with a 1.25 ps cap: the preamplifier's input difference at the latch was -6240.09 uV at CI's settings and -6274.65 uV at the tighter ones, 34.56 uV apart against the 41 uV allowed, and both decided 0. The two runs took 759 s and 930 s of CPU, beside one other ngspice run. On the circuit before it (commit 87e02a0) the same check read -4937.57 and -4974.80 uV, 37.23 uV apart.
 
-Rows still open, with their reasons, are in `signoff/pending`, which CI prints, and CI prints the CPU time of every bench run. In run G the benches took 285 core-minutes: 168 for the seven trim16 runs (23 to 27 minutes each, against 20), 43 for calibrate (against 45), 41 for the nine comparator runs, 12 for the four detector runs and 9 for the fourteen divider runs, and the sign-off's spec check took 2763 s on 8 cores. In run H they took 360 core-minutes: 184 for trim16 (24.5 to 30.9 minutes each), 59 for calibrate, over its 45, and 65 for the comparator runs, and the spec check took 3719 s, which put CI just over the 60 minutes allowed on 8 cores. Run F's sign-off failed only on the calibration row, which stood in `signoff/pending` while the row was met; the row was removed, and run G's sign-off is open on the rows of `signoff/pending` alone.
+Rows still open, with their reasons, are in `signoff/pending`, which CI prints, and CI prints the CPU time of every bench run. In run I the benches took 307 core-minutes: 175 for the seven trim16 runs (24.0 to 26.3 minutes each, against 20), 49 for calibrate (against 45), 45 for the nine comparator runs, 13 for the four detector runs and 11 for the fourteen divider runs; the sign-off's spec check took 3202 s on 8 cores and the whole of `.ci/run` 56 minutes. Runs G and H took 285 and 360 core-minutes for the circuit before it, which had 270 transistors in the whole circuit against 218 and ran 415 ns a trim16 run against 360. The same work takes a quarter more or less CPU from one run to the next, as the machine's load and speed vary: a 4 ns slice of the whole circuit took 15.1 s beside one other ngspice run and 22.5 to 26.4 s beside six to eight, and trim16 at tt on commit 411a653, run beside the accuracy check alone, took 974 s (16.2 minutes) against 1553 s in run I. Run I's sign-off is open on the rows of `signoff/pending` alone.
 
 ## Commands
 
