@@ -10,7 +10,7 @@ C {iopin.sym} -600 -340 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -600 -310 0 0 {name=p4 lab=VSS}
 T {One inverter for one trim bit of a Pi arm. The logic gives the arm code active low, so y turns the bit's legs on at full rail. A leg needs one gate polarity, so the second stage of swdrv is not needed here.} -600 -640 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -420 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1 um: y falls in about 0.3 ns into two 12 kOhm gate units, well inside their own gate RC} -340 -375 0 0 0.2 0.2 {}
+T {1 um: drives at most two 12 kOhm gate units, whose RC with the leg gates sets the edge} -340 -375 0 0 0.2 0.2 {}
 C {lab_pin.sym} -280 -450 2 0 {name=l1 sig_type=std_logic lab=y}
 C {lab_pin.sym} -320 -420 0 0 {name=l2 sig_type=std_logic lab=a_b}
 C {lab_pin.sym} -280 -390 2 0 {name=l3 sig_type=std_logic lab=VSS}

@@ -107,4 +107,4 @@ These came up on the amended calibration path (port returns, buffered detector, 
 - **A biased idle device under an off cascode loaded RFOUT (second attempt).** With the cascodes steered and both gates biased in Wake, M3 sat in the 8 dB search with its gate at the Wake bias, its channel formed and no drain current, and through its channel the 4.4 pF coupling cap loaded RFOUT: the port fell 1.3 dB with range high and the 8 dB step read 0.13 dB large (the AC run above). Parking the idle gate as well (the third, kept) removed both.
 - **Decoupling the cascode bias did not speed det.** With the pass gates, det and the tap settle in 13 ns at tt, against 12 ns with M4's gate on casc directly. 96 fF from casc to VSS gave 13 ns, the same on each steered cascode gate 14 ns, and pass gates of 6 um instead of 2 um 13 ns (detector bench, tt, second attempt's cell). The 2 um pass gates stay.
 - **A coarser time step did not keep a decision within a tenth of half a trim step (CPU budget).** CI's run E took 33 to 38 CPU minutes for each trim16 run and 61 for calibrate, against 20 and 45. A 5 ps cap takes about two thirds of the CPU of 2.5 ps, but the first decision of calibrate at tt (one decision, scratch runs on this commit's circuit) read -4442.6 uV at reltol 2e-3 against -4943.7 uV at 2.5 ps and 1e-4, and at 5 ps it kept moving with the tolerance (-4546.7 at 5e-4, -4907.4 at 1e-4, -5065.2 at 5e-5, -5162.6 uV at 1e-5), while at 2.5 ps it read -4937.6, -4943.7 and -4977.7 uV at 2e-3, 1e-4 and 1e-5. 4 ps read -4741.1 uV at 2e-3 and 6.25 ps -3899.1 uV. The cap stays at 2.5 ps. A 10 ns slice of the whole circuit at 2.5 ps and 2e-3 took 49.0 s with the comparator, 24.5 s without it, 21.9 s without the divider as well and 19.4 s for the chain alone: the comparator's 112 transistors are half the cost of each step, and its delay stages are about a quarter of those transistors. In run G, alone on the machine, a trim16 run took 23 to 27 CPU minutes and calibrate 43, 285 core-minutes in all. Not fixed; the cpu-budget row stands in `signoff/pending`.
-- **The CPU budget was still missed after the comparator and driver cuts (second attempt).** The load of the device models is 85% of each step (a 4 ns slice at tt: 12.2 s of 14.7 s), so the cost follows the transistor count, and ngspice's KLU solver took that slice in 14.7 s against 15.1 s and warned of a singular matrix at two nodes, so the default solver stays. Three cuts were made. The comparator's clamp latch and its six-stage nulling delay went into the logic, which now drops `nulling` at the edge where the hold closes (28 transistors). Each trim bit of a Pi arm is driven by one inverter from an active-low arm code where swdrv's two stages served one used output (24 transistors). Ref lasts three clocks, the shorter of the architecture's two lengths, reset 10 ns and the transient stops half a clock after BUSY falls, so a trim16 run covers 360 ns of circuit against 415 and calibrate 700 against 785. The whole circuit has 218 transistors against 270, and the same slice took 22.4 s against 26.4 s for the old circuit side by side (scratch decks, tt). The slice's time also depends on what else runs: the old circuit took 15.1 s beside one other ngspice run and 22.5 to 26.4 s beside six to eight, so a CI run, which keeps all eight cores busy, reads about 1.5 times the CPU of a run alone. In run I a trim16 run took 24.0 to 26.3 CPU minutes and calibrate 49.1, 307 core-minutes in all, against 285 and 360 in runs G and H for the old circuit, and `.ci/run` took 56 minutes. Beside one other run, trim16 at tt took 16.2 minutes, within its 20, so the budget is missed where CI keeps the machine full. Not fixed; the cpu-budget row stands in `signoff/pending`.
+- **The CPU budget was still missed after the comparator and driver cuts (second attempt).** The load of the device models is 85% of each step (a 4 ns slice at tt: 12.2 s of 14.7 s), so the cost follows the transistor count, and ngspice's KLU solver took that slice in 14.7 s against 15.1 s and warned of a singular matrix at two nodes, so the default solver stays. Three cuts were made. The comparator's clamp latch and its six-stage nulling delay went into the logic, which now drops `nulling` at the edge where the hold closes (28 transistors). Each trim bit of a Pi arm is driven by one inverter from an active-low arm code where swdrv's two stages served one used output (24 transistors). Ref lasts three clocks, the shorter of the architecture's two lengths, reset 10 ns and the transient stops half a clock after BUSY falls, so a trim16 run covers 360 ns of circuit against 415 and calibrate 700 against 785. The whole circuit has 218 transistors against 270, and the same slice took 22.4 s against 26.4 s for the old circuit side by side (scratch decks, tt). The slice's time also varies from hour to hour: the old circuit took 15.1 s beside one other ngspice run and 22.5 to 26.4 s beside six to eight, and the new one 14.4 s beside two other runs later in the day. In run I a trim16 run took 24.0 to 26.3 CPU minutes and calibrate 49.1, 307 core-minutes in all, against 285 and 360 in runs G and H for the old circuit, and `.ci/run` took 56 minutes. Beside one other run, trim16 at tt took 16.2 minutes, within its 20, but in a `.ci/run` pinned to two cores (run J, stopped during its trim16 runs) it took 24.5 minutes with only two benches at a time, so the machine's speed, not CI's own load, moves the figure most. Not fixed; the cpu-budget row stands in `signoff/pending`.
