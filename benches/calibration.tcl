@@ -20,10 +20,11 @@ namespace eval calbench {
     # calibrate at tt put -4937.6 uV on the preamplifier's input at the latch at 2e-3,
     # -4943.7 uV at 1e-4 and -4977.7 uV at 1e-5 with a 2.5 ps cap, within a tenth of half a
     # trim step (41 uV), so the long transients keep 2e-3. On commit 411a653 the accuracy
-    # bench reads -6240.1 uV at these settings and -6274.6 uV at half the step and 1e-4. A 5 ps cap takes about two thirds of the CPU, but
-    # there the same decision read -4442.6 uV at 2e-3, -4907.4 uV at 1e-4 and -5162.6 uV
-    # at 1e-5. Gear damps the 20 GHz tone and reads the envelope 14% low at 2.5 ps. The
-    # accuracy bench checks these settings against a tighter tolerance and half the step.
+    # bench reads -6240.1 uV at these settings and -6274.6 uV at half the step and 1e-4.
+    # A 5 ps cap takes about two thirds of the CPU, but there the same decision read
+    # -4442.6 uV at 2e-3, -4907.4 uV at 1e-4 and -5162.6 uV at 1e-5. Gear damps the 20 GHz
+    # tone and reads the envelope 14% low at 2.5 ps. The accuracy bench checks these
+    # settings against a tighter tolerance and half the step.
     variable step_ps 2.5
     variable reltol 2e-3
     variable method trap
@@ -227,12 +228,11 @@ proc calbench::noise_deck {bleeds} {
     variable controls
     variable vdd
     variable noise_nodes
-    # att 31 with both arms of both Pi bits at code 0, whose active-low controls are high
-    set on {cal_en nulling att0 att1 att2 att3 att4 t8a0_b t8a1_b t8a2_b t8b0_b t8b1_b t8b2_b
-        t16a0_b t16a1_b t16a2_b t16b0_b t16b1_b t16b2_b}
+    # Ref of the 16 dB search (att 31) with both Pi bits at code 0, calibration on in Null
+    set state [dict merge [dict create cal_en $vdd nulling $vdd] [levels 31 0 0 0 0]]
     set lines [list "* prephase detector load noise" ".option sparse" [dut]]
     foreach name $controls {
-        lappend lines "v$name $name 0 dc [expr {$name in $on ? $vdd : 0}]"
+        lappend lines "v$name $name 0 dc [expr {[dict exists $state $name] ? [dict get $state $name] : 0}]"
     }
     lappend lines "vdd vdd 0 dc $vdd" \
         "vrf source 0 dc 0 ac 1" \

@@ -150,6 +150,9 @@ same noise_deck_bleeders {llength [regexp -all -inline -line {^rbleed_r?gate xdu
 same noise_deck_bias_bleeder {regexp -line {^rbleed_pload_held xdut\.xdet\.pload_held xdut\.xdet\.pload 1g$} $noise_deck} 1
 same noise_deck_plots {llength [regexp -all -inline -line {^setplot noise[24]$} $noise_deck]} 2
 same noise_deck_sparse {regexp -line {^\.option sparse$} $noise_deck} 1
+same noise_deck_trims_code0 {llength [regexp -all -inline -line {^vt(?:8|16)[ab][012]_b t\S+ 0 dc 1.2$} $noise_deck]} 12
+same noise_deck_att31 {list [regexp -line {^vatt4 att4 0 dc 1.2$} $noise_deck] [regexp -line {^vatt5 att5 0 dc 0$} $noise_deck]} {1 1}
+same noise_deck_nulling_on {regexp -line {^vnulling nulling 0 dc 1.2$} $noise_deck} 1
 array set ::env $saved
 
 # SETUP
