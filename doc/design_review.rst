@@ -290,7 +290,7 @@ review. The rows after finding 24 are our own, found while closing the loop at t
        transients stop half a clock after BUSY falls (360 ns a trim16 run
        against 415). KLU saved 3% of a slice and warned of a singular matrix,
        so the default solver stays. Run I took 307 core-minutes and 56 minutes
-       of ``.ci/run``; the per-run figures still exceed the budget, and a trim16
+       of ``.ci/run``, run K on the same circuit 339.5 and about 62; the per-run figures still exceed the budget, and a trim16
        run took 16.2 to 25.9 minutes from one hour to another on this machine.
      - The CPU report that CI prints, ``make accuracy``, and the ``cpu-budget``
        row in ``signoff/pending``.

@@ -58,7 +58,7 @@ The detector bench also prints the figures that the plan budgets (runs F and I a
 
 The long transients run trapezoidal steps at reltol 2e-3 with a 2.5 ps cap. `make accuracy` on commit 411a653 reran the first decision of the calibrate transient at tt at reltol 1e-4 with a 1.25 ps cap: the preamplifier's input difference at the latch was -6240.09 uV at CI's settings and -6274.65 uV at the tighter ones, 34.56 uV apart against the 41 uV allowed, and both decided 0. The two runs took 759 s and 930 s of CPU, beside one other ngspice run. On the circuit before it (commit 87e02a0) the same check read -4937.57 and -4974.80 uV, 37.23 uV apart.
 
-Rows still open, with their reasons, are in `signoff/pending`, which CI prints, and CI prints the CPU time of every bench run. In run I the benches took 307 core-minutes: 175 for the seven trim16 runs (24.0 to 26.3 minutes each, against 20), 49 for calibrate (against 45), 45 for the nine comparator runs, 13 for the four detector runs and 11 for the fourteen divider runs; the sign-off's spec check took 3202 s on 8 cores and the whole of `.ci/run` 56 minutes. Runs G and H took 285 and 360 core-minutes for the circuit before it, which had 270 transistors in the whole circuit against 218 and ran 415 ns a trim16 run against 360. The same work takes up to half as much CPU again from one run to the next, and not only with the machine's own load: trim16 at tt on commit 411a653 took 974 s (16.2 minutes) beside one other ngspice run, 1553 s in run I, and 1470 s in run J, a `.ci/run` of commit 46373c1 pinned to two cores with taskset, where two benches ran at a time (its ss_hot and ss_cold runs took 1416 s and 1327 s; run J was stopped during the trim16 runs, so it gives no verdict and no total). Run I's sign-off is open on the rows of `signoff/pending` alone.
+Rows still open, with their reasons, are in `signoff/pending`, which CI prints, and CI prints the CPU time of every bench run. In run I the benches took 307 core-minutes: 175 for the seven trim16 runs (24.0 to 26.3 minutes each, against 20), 49 for calibrate (against 45), 45 for the nine comparator runs, 13 for the four detector runs and 11 for the fourteen divider runs; the sign-off's spec check took 3202 s on 8 cores and the whole of `.ci/run` 56 minutes. Runs G and H took 285 and 360 core-minutes for the circuit before it, which had 270 transistors in the whole circuit against 218 and ran 415 ns a trim16 run against 360. The same work takes up to half as much CPU again from one run to the next, and not only with the machine's own load: trim16 at tt on commit 411a653 took 974 s (16.2 minutes) beside one other ngspice run, 1553 s in run I, and 1470 s in run J, a `.ci/run` of commit 46373c1 pinned to two cores with taskset, where two benches ran at a time (its ss_hot and ss_cold runs took 1416 s and 1327 s; run J was stopped during the trim16 runs, so it gives no verdict and no total). Run K, `.ci/run` on a clean clone of commit 5ec4e92 with an empty HOME (the same circuit; only the noise deck's code was rewritten, to the same deck), gave every figure of the table as run I did and took 339.5 core-minutes: trim16 26.0 to 29.0 minutes a run, calibrate 53.2, the spec check 3476 s and the whole of `.ci/run` about 62 minutes, over the 60 allowed. The sign-offs of runs I and K are open on the rows of `signoff/pending` alone.
 
 ## Commands
 
