@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl test main accuracy signoff pending check clean
+.PHONY: all netlist rtl test main accuracy slice signoff pending check clean
 
 all: netlist rtl
 
@@ -38,6 +38,11 @@ main: all
 # with a tighter reltol, about 45 minutes of CPU, outside CI
 accuracy: all
 	signoff sim signoff/checks/accuracy.toml accuracy --corner tt --samples 0
+
+# CPU of reset and the first 10 ns of Wake of the whole circuit at tt, to compare two
+# commits side by side on one machine, outside CI
+slice: all
+	signoff sim signoff/checks/slice.toml slice --corner tt --samples 0
 
 signoff: all
 	@for config in $(SIGNOFF_CONFIGS); do \

@@ -387,8 +387,8 @@ proc calbench::supply_pwl {steps stop_ns} {
 
 # Deck of a transient from reset in mode 0 or 1 with the logic in d_cosim. noise holds
 # {volts_rms ohm tau_s} of each node in noise_nodes. Options: -decisions N stops after
-# the Nth latch (0 runs the whole calibration), -reltol and -step_ps override the solver
-# settings.
+# the Nth latch (0 runs the whole calibration), -slice_ns T stops T ns after Wake starts
+# and reads no decision, -reltol and -step_ps override the solver settings.
 proc calbench::transient_deck {mode trim8_in trim16_in noise vvp args} {
     variable vdd
     variable clock_ns
@@ -402,7 +402,7 @@ proc calbench::transient_deck {mode trim8_in trim16_in noise vvp args} {
     variable method
     variable noise_nodes
 
-    set options [dict merge [dict create -decisions 0 -reltol $reltol -step_ps $step_ps] $args]
+    set options [dict merge [dict create -decisions 0 -slice_ns 0 -reltol $reltol -step_ps $step_ps] $args]
     lassign [schedule $mode] start end steps
     set tests {}
     foreach step $steps {
@@ -415,7 +415,14 @@ proc calbench::transient_deck {mode trim8_in trim16_in noise vvp args} {
     if {![string is integer -strict $decisions] || $decisions < 0 || $decisions > [llength $tests]} {
         error "calbench: -decisions $decisions, the run has [llength $tests]"
     }
-    if {$decisions == 0} {
+    set slice [dict get $options -slice_ns]
+    if {![string is double -strict $slice] || $slice < 0 || $start + $slice >= $end} {
+        error "calbench: -slice_ns $slice does not end within the run"
+    }
+    if {$slice > 0} {
+        set decisions 0
+        set stop [expr {$start + $slice}]
+    } elseif {$decisions == 0} {
         # half a clock past the last edge: BUSY has fallen and the codes have settled
         set decisions [llength $tests]
         set stop [expr {$end + $clock_ns / 2.0}]

@@ -71,6 +71,72 @@ proc cpureport::table {root} {
     return $rows
 }
 
+# DEVICE COUNT
+
+# Transistors and rppd of one subcircuit, its instances expanded, from SPICE netlist
+# texts. An instance counts once whatever its m, because ngspice evaluates a device's
+# model once for all its copies. Instances of the kit's other devices count nowhere; an
+# instance of a subcircuit that no text defines is an error. xschem writes the leaf cells
+# as top-level netlists whose .subckt and .ends lines are commented out with '**'.
+proc cpureport::devices {texts top} {
+    set bodies [dict create]
+    foreach text $texts {
+        set text [regsub -all {\n\+} $text " "]
+        set inside ""
+        foreach line [split $text \n] {
+            set words [regexp -all -inline {\S+} [string tolower [regsub {^\*\*(\.subckt|\.ends)} $line {\1}]]]
+            if {![llength $words] || [string index [lindex $words 0] 0] eq "*"} continue
+            switch -- [lindex $words 0] {
+                .subckt { set inside [lindex $words 1]; dict set bodies $inside {} }
+                .ends { set inside "" }
+                default {
+                    if {$inside ne "" && [string index [lindex $words 0] 0] eq "x"} {
+                        set cell ""
+                        foreach word [lrange $words 1 end] {
+                            if {[string first = $word] >= 0} break
+                            set cell $word
+                        }
+                        dict lappend bodies $inside $cell
+                    }
+                }
+            }
+        }
+    }
+    return [count_cell $bodies [string tolower $top]]
+}
+
+proc cpureport::count_cell {bodies cell} {
+    if {![dict exists $bodies $cell]} {
+        error "cpureport: no subcircuit $cell in the netlists"
+    }
+    set transistors 0
+    set resistors 0
+    foreach child [dict get $bodies $cell] {
+        switch -- $child {
+            sg13_lv_nmos - sg13_lv_pmos { incr transistors }
+            rppd { incr resistors }
+            cap_cmim - cparasitic {}
+            default {
+                lassign [count_cell $bodies $child] more_transistors more_resistors
+                incr transistors $more_transistors
+                incr resistors $more_resistors
+            }
+        }
+    }
+    return [list $transistors $resistors]
+}
+
+# Cores and processor of this machine, for the CPU figures
+proc cpureport::machine {} {
+    set cores [string trim [exec nproc]]
+    set processor unknown
+    if {![catch {open /proc/cpuinfo r} handle]} {
+        regexp -line {^model name\s*:\s*(.+)$} [read $handle] -> processor
+        close $handle
+    }
+    return "$cores cores, [string trim $processor]"
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 1 || ![file isdirectory [lindex $argv 0]]} {
         puts stderr "usage: tclsh benches/cpu_report.tcl BUILD_FOLDER"
@@ -93,4 +159,15 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts [format "%-14s %-20s %s" {*}$row]
     }
     puts [format "all runs: %.1f core-minutes where known, %d runs missing" [expr {$sum / 60.0}] $missing]
+    puts "machine: [cpureport::machine]"
+
+    # The whole circuit as the long transients simulate it
+    set texts {}
+    foreach path [concat [lsort [glob -nocomplain build/xschem/*.spice]] [lsort [glob -nocomplain spice/*.spice]]] {
+        set handle [open $path r]
+        lappend texts [read $handle]
+        close $handle
+    }
+    lassign [cpureport::devices $texts prephase_analog] transistors resistors
+    puts "whole circuit: $transistors transistors, $resistors rppd"
 }

@@ -143,6 +143,12 @@ same deck_first_no_busy_end {deck_lines $first {busy_end}} 0
 same deck_fine_reltol {deck_lines $first {^\.option reltol=1e-4 method=}} 1
 same deck_fine_step {deck_lines $first {^tran 1.25p 156.0n 0 1.25p$}} 1
 same deck_cpu_figure {deck_lines $first {^rusage time$}} 1
+set slice [calbench::transient_deck 0 4 4 $noise prephase_cal.vvp -slice_ns 10]
+same deck_slice_stop {dict get $slice stop} 25.0
+same deck_slice_no_decision {deck_lines $slice {^meas tran (held|cmp|latch)_}} 0
+same deck_slice_no_codes {deck_lines $slice {busy_end|level_}} 0
+fails deck_slice_past_end {calbench::transient_deck 1 3 4 $noise prephase_cal.vvp -slice_ns 400}
+fails deck_slice_garbled {calbench::transient_deck 1 3 4 $noise prephase_cal.vvp -slice_ns 1x}
 fails deck_too_many_decisions {calbench::transient_deck 1 3 4 $noise prephase_cal.vvp -decisions 4}
 fails deck_noise_count {calbench::transient_deck 1 3 4 [lrange $noise 0 0] prephase_cal.vvp}
 set noise_deck [calbench::noise_deck {{gate load} {rgate rload} {pload_held pload}}]

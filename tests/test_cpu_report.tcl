@@ -42,3 +42,15 @@ same cpu_report_prints {
     set text [exec tclsh benches/cpu_report.tcl $root]
     regexp {all runs: 10\.3 core-minutes where known, 2 runs missing} $text
 } 1
+
+# Device count of the whole circuit
+set handle [open tests/cases/devices_two_level.spice r]
+set two_level [read $handle]
+close $handle
+same devices_two_levels {cpureport::devices [list $two_level] pair} {4 1}
+same devices_leaf_cell {cpureport::devices [list $two_level] inv} {2 0}
+same devices_upper_case_top {cpureport::devices [list $two_level] PAIR} {4 1}
+fails devices_unknown_cell {cpureport::devices [list [string map {" inv\n" " nand\n"} $two_level]] pair}
+fails devices_missing_top {cpureport::devices [list $two_level] chain}
+fails devices_no_text {cpureport::devices {} pair}
+same machine_names_cores {regexp {^[0-9]+ cores, \S} [cpureport::machine]} 1
