@@ -52,8 +52,9 @@ module prephase_cal (
     logic [5:0] att_cal;
     logic       clamp;         // Wake and Null
     logic       testing;       // Test
+    logic       opening;       // 25 ns into Null to 5 ns into Ref
     logic       released;      // 35 ns into Null to 5 ns into Ref
-    logic       window;        // 25 to 35 ns into Null, 25 ns into Ref to 5 ns into Test
+    logic       window;        // 25 ns into Ref to 5 ns into Test
     logic       strobe;        // 25 ns into Test to 5 ns into the next step
 
     assign trial      = sar | (3'b001 << bit_index);
@@ -172,24 +173,29 @@ module prephase_cal (
     // FALLING EDGE
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            opening  <= 1'b0;
             released <= 1'b0;
             window   <= 1'b0;
             strobe   <= 1'b0;
         end else begin
+            opening  <= busy && step == NULL_STEP && count >= 2'd2;
             released <= busy && step == NULL_STEP && count == 2'd3;
-            window   <= busy && (step == NULL_STEP || step == REF) && count == 2'd2;
+            window   <= busy && step == REF && count == 2'd2;
             strobe   <= busy && step == TEST && count == 2'd2;
         end
     end
 
     // CONTROLS
-    // nulling, hold and latch change at both clock edges. Each is one gate on a
-    // rising-edge and a falling-edge flip-flop, whose outputs never change within half a
-    // clock of each other, so the gate cannot glitch.
+    // nulling and hold change at both clock edges. Each is a gate on rising-edge and
+    // falling-edge flip-flops whose outputs never change within half a clock of each other,
+    // so the gate cannot glitch. In Null the hold opens 10 ns before the clamps release and
+    // tracks again 5 ns after, so the pedestal is stored with the offset whatever the skew.
     assign cal_en  = busy;
     assign nulling = clamp && !released;
-    assign hold    = window || testing;
-    assign latch   = strobe && testing;
+    assign hold    = (clamp && opening) || window || testing;
+
+    // latch stays high across the edge that reads cmp, since the StrongARM holds the decision
+    assign latch   = strobe;
 
     // ATT drives att_q without the clock once calibration is over, so CLK may stop
     assign att_q = busy ? att_cal : att;

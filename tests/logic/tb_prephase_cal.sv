@@ -31,6 +31,8 @@ module tb_prephase_cal;
     int busy_clocks = 0;
     int state_errors = 0;
     int read_errors = 0;
+    int unread_decisions = 0;
+    int test_clock = 0;
     real busy_start = -1.0;
 
     prephase_cal dut (.*);
@@ -38,22 +40,36 @@ module tb_prephase_cal;
     always #5 if (clock_on) clk = ~clk;
 
     // COMPARATOR
-    // The decision is taken at the latch's rising edge and held by the SR latch, so a
-    // logic that read cmp at another time would see the previous decision.
+    // The StrongARM decides at the latch's rising edge and resets when latch falls, so cmp is
+    // unknown whenever latch is low and a logic that read it then would lose the search.
     always @(posedge latch) begin
         latches++;
-        if (att_q == 6'd16)      cmp <= (real'(trim8a) + real'(trim8b)) / 2.0 < exact8;
-        else if (att_q == 6'd32) cmp <= (real'(trim16a) + real'(trim16b)) / 2.0 < exact16;
-        else                     cmp <= 1'bx;
+        if (att_q == 6'd16)      cmp <= #1 (real'(trim8a) + real'(trim8b)) / 2.0 < exact8;
+        else if (att_q == 6'd32) cmp <= #1 (real'(trim16a) + real'(trim16b)) / 2.0 < exact16;
+        else                     cmp <= #1 1'bx;
     end
+
+    always @(negedge latch) cmp <= #1 1'bx;
 
     // CONTROL EDGES
     string events[$];
     string expected[$];
     bit    recording = 1'b0;
 
+    // Every change of the ordered controls, with its time, for the order and spacing checks
+    string change_names[$];
+    string change_kinds[$];
+    real   change_times[$];
+
     task automatic note(input string name, input logic level);
         if (recording) events.push_back($sformatf("%s %s %0.3f", name, level ? "rise" : "fall", $realtime));
+    endtask
+
+    task automatic note_change(input string name, input string kind);
+        if (!recording) return;
+        change_names.push_back(name);
+        change_kinds.push_back(kind);
+        change_times.push_back($realtime);
     endtask
 
     always @(hold)    note("hold", hold);
@@ -62,6 +78,12 @@ module tb_prephase_cal;
     always @(wake)    note("wake", wake);
     always @(range)   note("range", range);
     always @(busy)    note("busy", busy);
+
+    always @(hold)    note_change("hold", hold ? "rise" : "fall");
+    always @(nulling) note_change("nulling", nulling ? "rise" : "fall");
+    always @(latch)   note_change("latch", latch ? "rise" : "fall");
+    always @(wake)    note_change("wake", wake ? "rise" : "fall");
+    always @(att_q)   note_change("att_q", $sformatf("%0d", att_q));
 
     always @(posedge busy) if (recording) busy_start = $realtime;
 
@@ -80,11 +102,11 @@ module tb_prephase_cal;
             if (decision > 0) expect_edge("nulling", 1, null_start);
             expect_edge("hold", 1, null_start + 25.0);
             expect_edge("nulling", 0, null_start + 35.0);
-            expect_edge("hold", 0, null_start + 35.0);
+            expect_edge("hold", 0, null_start + 40.0);
             expect_edge("hold", 1, null_start + 65.0);
             expect_edge("latch", 1, null_start + 95.0);
-            expect_edge("latch", 0, null_start + 100.0);
             expect_edge("hold", 0, null_start + 100.0);
+            expect_edge("latch", 0, null_start + 105.0);
         end
     endtask
 
@@ -121,6 +143,81 @@ module tb_prephase_cal;
         foreach (events[j]) if (j < 3) $display("  unexpected %s", events[j]);
         check(name, missing == 0 && events.size() == 0 && expected.size() > 0);
     endtask
+
+    // ORDER AND SPACING
+    // Time of the first change of name to kind after (or, with backward set, the last one
+    // before) time t, or -1 when there is none. An empty kind matches any change.
+    function automatic real find_change(input string name, input string kind, input real t, input bit backward);
+        real found = -1.0;
+        foreach (change_times[i]) begin
+            if (change_names[i] != name || (kind != "" && change_kinds[i] != kind)) continue;
+            if (backward && change_times[i] < t - 1e-3) found = change_times[i];
+            if (!backward && change_times[i] > t + 1e-3 && found < 0.0) found = change_times[i];
+        end
+        return found;
+    endfunction
+
+    function automatic bit spaced(input real from, input real to, input real ns);
+        return from >= 0.0 && to >= 0.0 && to - from > ns - 1e-3 && to - from < ns + 1e-3;
+    endfunction
+
+    // Each decision's hold, nulling and latch edges against the att_q steps that start Ref and
+    // Test; returns the number of decisions whose edges are out of order or spacing.
+    function automatic int misplaced_decisions(input int decisions_expected);
+        int decisions = 0;
+        int wrong = 0;
+        real ref_start, test_start, read_edge;
+        foreach (change_times[i]) begin
+            if (change_names[i] != "att_q" || (change_kinds[i] != "15" && change_kinds[i] != "31")) continue;
+            decisions++;
+            ref_start  = change_times[i];
+            test_start = find_change("att_q", "", ref_start, 0);
+            read_edge  = find_change("att_q", "", test_start, 0);
+            if (!spaced(find_change("hold", "rise", ref_start, 1), ref_start, 15.0)
+                || !spaced(find_change("nulling", "fall", ref_start, 1), ref_start, 5.0)
+                || !spaced(find_change("hold", "rise", ref_start, 1), find_change("nulling", "fall", ref_start, 1), 10.0)
+                || !spaced(ref_start, find_change("hold", "fall", ref_start - 1.0, 0), 0.0)
+                || !spaced(ref_start, test_start, 30.0)
+                || !spaced(find_change("hold", "rise", test_start, 1), test_start, 5.0)
+                || !spaced(test_start, find_change("hold", "fall", test_start, 0), 30.0)
+                || !spaced(test_start, find_change("latch", "rise", test_start, 0), 25.0)
+                || !spaced(test_start, read_edge, 30.0)
+                || !spaced(read_edge, find_change("latch", "fall", test_start, 0), 5.0))
+                wrong++;
+        end
+        return wrong + (decisions != decisions_expected);
+    endfunction
+
+    // The hold's openings, the clamps' release and both latch edges sit on falling clock edges
+    // and must be the only change of any ordered control there. The rest move together at the
+    // rising edge that starts a step, where no order between them is needed.
+    function automatic int shared_edges();
+        int shared = 0;
+        foreach (change_times[i]) begin
+            bit lone = change_names[i] == "latch"
+                       || (change_names[i] == "nulling" && change_kinds[i] == "fall")
+                       || (change_names[i] == "hold" && change_kinds[i] == "rise");
+            if (!lone) continue;
+            foreach (change_times[j])
+                if (j != i && change_times[j] > change_times[i] - 1e-3 && change_times[j] < change_times[i] + 1e-3) begin
+                    shared++;
+                    if (shared <= 3)
+                        $display("  %s %s shares %0.3f ns with %s %s", change_names[i], change_kinds[i],
+                                 change_times[i], change_names[j], change_kinds[j]);
+                end
+        end
+        return shared;
+    endfunction
+
+    // The logic reads cmp at the third rising edge of Test, where latch must still be high
+    always @(posedge clk) begin
+        if (busy && (att_q == 6'd16 || att_q == 6'd32)) begin
+            test_clock++;
+            if (test_clock == 3 && (latch !== 1'b1 || $isunknown(cmp))) unread_decisions++;
+        end else begin
+            test_clock = 0;
+        end
+    end
 
     // STATE OF EACH CLOCK
     // att_q and the Pi arms 1 ns after each rising edge, from the clock's place in the search
@@ -168,8 +265,12 @@ module tb_prephase_cal;
         latches = 0;
         busy_clocks = 0;
         state_errors = 0;
+        unread_decisions = 0;
         busy_start = -1.0;
         events.delete();
+        change_names.delete();
+        change_kinds.delete();
+        change_times.delete();
         recording = 1'b1;
         @(negedge clk) #3 rst_n = 1'b1;
         repeat (3) @(posedge clk);
@@ -197,6 +298,11 @@ module tb_prephase_cal;
         calibrate(run_mode);
         expect_calibration(run_mode, busy_start);
         compare_edges({name, " control edges on the clock at every decision"});
+        check({name, " hold, nulling and latch in order and spacing at every decision"},
+              misplaced_decisions(run_mode == 2'd0 ? 6 : 3) == 0);
+        check({name, " no two ordered controls change on one edge"},
+              shared_edges() == 0 && change_times.size() > 0);
+        check({name, " latch high across every read of cmp"}, unread_decisions == 0);
         check({name, " att_q and arms at every clock"}, state_errors == 0 && busy_clocks > 0);
         check({name, " busy starts at the first rising edge after reset"},
               busy_start > 0.0 && (int'(busy_start) % 10) == 5);
