@@ -31,11 +31,29 @@ vnulling nulling 0 {vdd}
 vlatch latch 0 0
 
 * DEVICES UNDER TEST
-xdet rf det rep wake range cal_en vdd 0 detector
+* vband carries the AC of the held tap's band in series with det's follower, so the band
+* counts the follower's output resistance as well as the divider, the hold switch and its cap.
+xdet rf det_follower rep wake range cal_en vdd 0 detector
+vband det det_follower dc 0 ac 0
 xdiv rep det tap 0 tapdiv
 xcmp det tap rep hold nulling latch cal_en cmp vdd 0 comparator
 
 .control
+* HELD TAP BAND
+* One-pole equivalent of the held tap against a step of det, from the -3 dB point of
+* (held - rep) per volt of vband
+alter @vac[acmag] = 0
+alter @vband[acmag] = 1
+ac dec 40 1meg 10g
+let band_response = abs(v(xcmp.held) - v(rep)) / abs(v(det) - v(det_follower))
+let band_norm = band_response / band_response[0]
+meas ac band_corner when band_norm=0.70711 fall=1
+let held_band_ns = 1e9 / (2 * pi * band_corner)
+echo "held_band_ns = $&held_band_ns"
+alter @vband[acmag] = 0
+alter @vac[acmag] = 1
+
+* PORT LEVEL
 ac lin 1 20g 20g
 let port = abs(v(rf))
 let emf_peak = 1 / port
