@@ -8,18 +8,24 @@ detector envelope, law exponents, settling under its loads, supply current and d
 .param a19={sqrt(2*50*1e-3*10**(-19/10))}
 .param a18={sqrt(2*50*1e-3*10**(-18/10))}
 .param a43={sqrt(2*50*1e-3*10**(-43/10))}
+.param a24={sqrt(2*50*1e-3*10**(-24/10))}
+.param a21={sqrt(2*50*1e-3*10**(-21/10))}
+.param a16={sqrt(2*50*1e-3*10**(-16/10))}
+.param a13={sqrt(2*50*1e-3*10**(-13/10))}
 
 vsup vdd 0 {vdd}
 vdetsup vdd_det 0 {vdd}
 vscale scale 0 dc 2
 
 * Each search is its own transient from the operating point of Wake, and Wake ends at 2 ns.
-* 16 dB search: no RF to 17 ns, the null level to 27 ns, -27 dBm to 45 ns, -26 dBm to 60 ns.
-* 8 dB search with range high: no RF to 17 ns, -19 dBm to 32 ns, -18 dBm to 47 ns.
+* 16 dB search: no RF to 17 ns, the null level to 27 ns, -27 dBm to 45 ns, -26 dBm to 60 ns,
+* then -24 and -21 dBm to 75 and 90 ns, which bracket the search's own Ref level.
+* 8 dB search with range high: no RF to 17 ns, -19 dBm to 32 ns, -18 dBm to 47 ns, then -16 and
+* -13 dBm to 62 and 77 ns.
 * Levels of 12 ns read exp_16 0.02 low and exp_8 0.10 high at tt, because det still carries a 2.6 ns tail.
 * Edges of 1 ns stand for the attenuator switches settling.
-venv16 envelope16 0 pwl(0 0 17n 0 18n {a43} 27n {a43} 28n {a27} 45n {a27} 46n {a26})
-venv8 envelope8 0 pwl(0 0 17n 0 18n {a19} 32n {a19} 33n {a18})
+venv16 envelope16 0 pwl(0 0 17n 0 18n {a43} 27n {a43} 28n {a27} 45n {a27} 46n {a26} 60n {a26} 61n {a24} 75n {a24} 76n {a21})
+venv8 envelope8 0 pwl(0 0 17n 0 18n {a19} 32n {a19} 33n {a18} 47n {a18} 48n {a16} 62n {a16} 63n {a13})
 vsearch8 search8 0 dc 0
 brf emf 0 v = v(scale) * (v(search8) * v(envelope8) + (1 - v(search8)) * v(envelope16)) * sin(2*pi*20e9*time)
 vac emf rf_src dc 0 ac 1
@@ -30,15 +36,31 @@ rload rf 0 50
 * The DC values serve .ac and .noise with the gates held. vwake's DC value is raised before the
 * transients, so that each starts from the operating point of Wake.
 vcal cal_en 0 {vdd}
-vwake wake_drive 0 dc 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
-rwake wake_drive wake 500
+vwake wake_short 0 dc 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 vrange range_drive 0 dc 0
 rrange range_drive range 500
 
-* The hold tracks, so the tap carries the hold capacitor through its switch, and the clamps stay on.
-vhold hold 0 0
-vnulling nulling 0 {vdd}
-vlatch latch 0 0
+* Outside the Wake recovery runs the hold tracks, so the tap carries the hold capacitor through
+* its switch, and the clamps stay on. vsequence switches to Wake and three decisions on the
+* control edges of the logic (Null starts at 40, 140 and 240 ns).
+vsequence sequence 0 dc 0
+vwake_sequence wake_long 0 dc 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
+vhold_sequence hold_sequence 0 pwl(0 0
++ 65n 0 65.1n {vdd} 80n {vdd} 80.1n 0 105n 0 105.1n {vdd} 140n {vdd} 140.1n 0
++ 165n 0 165.1n {vdd} 180n {vdd} 180.1n 0 205n 0 205.1n {vdd} 240n {vdd} 240.1n 0
++ 265n 0 265.1n {vdd} 280n {vdd} 280.1n 0 305n 0 305.1n {vdd} 340n {vdd} 340.1n 0)
+vnulling_sequence nulling_sequence 0 pwl(0 {vdd}
++ 75n {vdd} 75.1n 0 140n 0 140.1n {vdd} 175n {vdd} 175.1n 0 240n 0 240.1n {vdd} 275n {vdd} 275.1n 0)
+vlatch_sequence latch_sequence 0 pwl(0 0
++ 135n 0 135.1n {vdd} 145n {vdd} 145.1n 0 235n 0 235.1n {vdd} 245n {vdd} 245.1n 0 335n 0 335.1n {vdd} 345n {vdd} 345.1n 0)
+bwake wake_drive 0 v = v(sequence) * v(wake_long) + (1 - v(sequence)) * v(wake_short)
+rwake wake_drive wake 500
+bhold hold_drive 0 v = v(sequence) * v(hold_sequence)
+rhold hold_drive hold 500
+bnulling nulling_drive 0 v = v(sequence) * v(nulling_sequence) + (1 - v(sequence)) * {vdd}
+rnulling nulling_drive nulling 500
+blatch latch_drive 0 v = v(sequence) * v(latch_sequence)
+rlatch latch_drive latch 500
 
 * DEVICES UNDER TEST
 xdet rf det rep wake range cal_en vdd_det 0 detector
@@ -50,6 +72,7 @@ xcmp det tap rep hold nulling latch cal_en cmp vdd 0 comparator
 rbleed1 xdet.gate xdet.top 1g
 rbleed2 xdet.rgate xdet.rtop 1g
 rbleed3 xdet.pload_held xdet.pload 1g
+rbleed4 xdet.gate_b xdet.top 1g
 
 .control
 op
@@ -63,34 +86,38 @@ let emf_scale = 1 / port
 alter vscale dc = emf_scale
 
 * DECISION NOISE
-* One decision weighs det in Test through the preamplifier's band, the held tap at the end of Ref
-* through the hold's band, and both in Null. The Null samples lie 60 ns (clamp release) and 70 ns
-* (hold opening) before the latch, so noise under about 2.3 to 2.7 MHz reaches the decision reduced
-* by that double sample; integration starts at 2 MHz, which counts a little more of it.
-* The preamplifier's band is 5 ns and the hold's 4 ns, so the Null pair leaves (Hh - Hp) of (tap - rep) uncancelled.
-noise v(rep,det) vac dec 40 2meg 20g
+* A decision weighs (held - rep) frozen at the hold's opening in Null and at the end of Ref, and
+* (rep - det) through the preamplifier's band at the clamps' release and at the latch. Each pair
+* is one node read twice, 40 and 60 ns apart, so 2 (1 - cos(2 pi f T)) weighs its spectrum and
+* the slow noise of rep cancels. Read with the switch on, the held node already carries the
+* hold's band. The preamplifier's band is taken as one 5 ns pole.
+* 16 dB search, main device
+noise v(xcmp.held,rep) vac dec 30 100k 20g
 setplot noise1
-let hp = 1 / (1 + (2*pi*frequency*5e-9)^2)
-let q = integ(onoise_spectrum^2 * hp)
-let s_test = q[length(q)-1]
-set s_test = "$&s_test"
-noise v(tap,rep) vac dec 40 2meg 20g
+let q = integ(onoise_spectrum^2 * 2 * (1 - cos(2*pi*frequency*40e-9)))
+let s_tap = q[length(q)-1]
+set s_tap_16 = "$&s_tap"
+noise v(rep,det) vac dec 30 100k 20g
 setplot noise3
-let hh = 1 / (1 + (2*pi*frequency*4e-9)^2)
-let hp = 1 / (1 + (2*pi*frequency*5e-9)^2)
-let hx = (1 + (2*pi*frequency)^2*4e-9*5e-9) * hh * hp
-let q = integ(onoise_spectrum^2 * hh)
-let s_ref = q[length(q)-1]
-let q = integ(onoise_spectrum^2 * (hh + hp - 2*hx))
-let s_pair = q[length(q)-1]
-set s_ref = "$&s_ref"
-set s_pair = "$&s_pair"
-noise v(tap,det) vac dec 40 2meg 20g
+let band = 1 / (1 + (2*pi*frequency*5e-9)^2)
+let q = integ(onoise_spectrum^2 * band * 2 * (1 - cos(2*pi*frequency*60e-9)))
+let s_det = q[length(q)-1]
+set s_det_16 = "$&s_det"
+
+* 8 dB search, range high
+alter vrange dc = $vdd_level
+noise v(xcmp.held,rep) vac dec 30 100k 20g
 setplot noise5
-let hp = 1 / (1 + (2*pi*frequency*5e-9)^2)
-let q = integ(onoise_spectrum^2 * hp)
-let s_null = q[length(q)-1]
-set s_null = "$&s_null"
+let q = integ(onoise_spectrum^2 * 2 * (1 - cos(2*pi*frequency*40e-9)))
+let s_tap = q[length(q)-1]
+set s_tap_8 = "$&s_tap"
+noise v(rep,det) vac dec 30 100k 20g
+setplot noise7
+let band = 1 / (1 + (2*pi*frequency*5e-9)^2)
+let q = integ(onoise_spectrum^2 * band * 2 * (1 - cos(2*pi*frequency*60e-9)))
+let s_det = q[length(q)-1]
+set s_det_8 = "$&s_det"
+alter vrange dc = 0
 
 * TRANSIENTS
 * Trapezoidal steps, because gear damps the 20 GHz tone (E 14% low at a 2.5 ps step).
@@ -102,6 +129,7 @@ alter rbleed1 = 1e15
 alter rbleed2 = 1e15
 alter rbleed3 = 1e15
 alter vwake dc = $vdd_level
+alter vwake_sequence dc = $vdd_level
 option method=trap
 
 * The held gates carry milliamperes of RF displacement current, and at reltol=1e-4 the Newton
@@ -112,15 +140,19 @@ option reltol=1e-5
 * 16 dB search
 save v(det) v(tap) v(rep) i(vdetsup)
 * A 50 ps output step is one RF period, which keeps the written samples in phase with the ripple.
-tran 50p 60n 0 5p
+tran 50p 90n 0 5p
 let envelope_term = v(rep) - v(det)
 meas tran idle_current avg i(vdetsup) from=14.5n to=17n
 meas tran e_zero16 avg envelope_term from=14.5n to=17n
 meas tran e_27 avg envelope_term from=42.5n to=45n
 meas tran e_26 avg envelope_term from=57.5n to=60n
+meas tran e_24 avg envelope_term from=72.5n to=75n
+meas tran e_21 avg envelope_term from=87.5n to=90n
 set e_zero16 = "$&e_zero16"
 set e_27 = "$&e_27"
 set e_26 = "$&e_26"
+set e_24 = "$&e_24"
+set e_21 = "$&e_21"
 set idle_current = "$&idle_current"
 linearize v(det) v(tap)
 wrdata settle.txt v(det) v(tap)
@@ -129,31 +161,79 @@ wrdata settle.txt v(det) v(tap)
 alter vrange dc = $vdd_level
 alter vsearch8 dc = 1
 save v(det) v(rep)
-tran 50p 47n 0 10p
+tran 50p 77n 0 10p
 let envelope_term = v(rep) - v(det)
 meas tran e_zero8 avg envelope_term from=14.5n to=17n
 meas tran e_19 avg envelope_term from=29.5n to=32n
 meas tran e_18 avg envelope_term from=44.5n to=47n
+meas tran e_16 avg envelope_term from=59.5n to=62n
+meas tran e_13 avg envelope_term from=74.5n to=77n
+set e_zero8 = "$&e_zero8"
+set e_18 = "$&e_18"
+set e_19 = "$&e_19"
+set e_16 = "$&e_16"
+set e_13 = "$&e_13"
+
+* WAKE RECOVERY
+* Wake and three decisions without RF, 8 dB search first since range is still high. Each
+* decision is the preamplifier's input (held - det) at the latch less that at the clamps'
+* release, averaged over the nanosecond before each edge.
+alter vsearch8 dc = 0
+alter vscale dc = 0
+alter vsequence dc = 1
+save v(det) v(xcmp.held)
+tran 100p 340n 0 50p
+let input_difference = v(xcmp.held) - v(det)
+meas tran release_0 avg input_difference from=74n to=75n
+meas tran latch_0 avg input_difference from=134n to=135n
+meas tran release_1 avg input_difference from=174n to=175n
+meas tran latch_1 avg input_difference from=234n to=235n
+meas tran release_2 avg input_difference from=274n to=275n
+meas tran latch_2 avg input_difference from=334n to=335n
+let first_offset8_uv = ((latch_0 - release_0) - ((latch_1 - release_1) + (latch_2 - release_2)) / 2) * 1e6
+set first_offset8_uv = "$&first_offset8_uv"
+alter vrange dc = 0
+tran 100p 340n 0 50p
+let input_difference = v(xcmp.held) - v(det)
+meas tran release_0 avg input_difference from=74n to=75n
+meas tran latch_0 avg input_difference from=134n to=135n
+meas tran release_1 avg input_difference from=174n to=175n
+meas tran latch_1 avg input_difference from=234n to=235n
+meas tran release_2 avg input_difference from=274n to=275n
+meas tran latch_2 avg input_difference from=334n to=335n
+let first_offset16_uv = ((latch_0 - release_0) - ((latch_1 - release_1) + (latch_2 - release_2)) / 2) * 1e6
 
 * FIGURES
 let envelope_mv = ($e_27 - $e_zero16) * 1e3
 let exp_16 = ln(($e_26 - $e_zero16) / ($e_27 - $e_zero16)) / ln(10^0.1)
-let exp_8 = ln((e_18 - e_zero8) / (e_19 - e_zero8)) / ln(10^0.1)
+let exp_8 = ln(($e_18 - $e_zero8) / ($e_19 - $e_zero8)) / ln(10^0.1)
 let idd_ua = -$idle_current * 1e6
-let noise_test_uv = sqrt($s_test) * 1e6
-let noise_ref_uv = sqrt($s_ref) * 1e6
-let noise_null_uv = sqrt($s_null + $s_pair) * 1e6
-let decision_noise_uv = sqrt($s_test + $s_ref + $s_null + $s_pair) * 1e6
-let decision_noise_pct = decision_noise_uv / (envelope_mv * 1e3) * 100
+let e_ref_low16_mv = ($e_24 - $e_zero16) * 1e3
+let e_ref_high16_mv = ($e_21 - $e_zero16) * 1e3
+let e_ref_low8_mv = ($e_16 - $e_zero8) * 1e3
+let e_ref_high8_mv = ($e_13 - $e_zero8) * 1e3
+let decision_noise16_uv = sqrt($s_tap_16 + $s_det_16) * 1e6
+let decision_noise8_uv = sqrt($s_tap_8 + $s_det_8) * 1e6
+let noise_tap16_uv = sqrt($s_tap_16) * 1e6
+let noise_det16_uv = sqrt($s_det_16) * 1e6
+let noise_tap8_uv = sqrt($s_tap_8) * 1e6
+let noise_det8_uv = sqrt($s_det_8) * 1e6
 echo "envelope_mv = $&envelope_mv"
 echo "exp_16 = $&exp_16"
 echo "exp_8 = $&exp_8"
 echo "idd_ua = $&idd_ua"
-echo "noise_test_uv = $&noise_test_uv"
-echo "noise_ref_uv = $&noise_ref_uv"
-echo "noise_null_uv = $&noise_null_uv"
-echo "decision_noise_uv = $&decision_noise_uv"
-echo "decision_noise_pct = $&decision_noise_pct"
+echo "e_ref_low16_mv = $&e_ref_low16_mv"
+echo "e_ref_high16_mv = $&e_ref_high16_mv"
+echo "e_ref_low8_mv = $&e_ref_low8_mv"
+echo "e_ref_high8_mv = $&e_ref_high8_mv"
+echo "noise_tap16_uv = $&noise_tap16_uv"
+echo "noise_det16_uv = $&noise_det16_uv"
+echo "noise_tap8_uv = $&noise_tap8_uv"
+echo "noise_det8_uv = $&noise_det8_uv"
+echo "decision_noise16_uv = $&decision_noise16_uv"
+echo "decision_noise8_uv = $&decision_noise8_uv"
+echo "first_offset16_uv = $&first_offset16_uv"
+echo "first_offset8_uv = $first_offset8_uv"
 
 * ngspice's CPU figure grows through the whole deck, which has no reset, so it is printed once
 rusage time

@@ -17,13 +17,15 @@ proc detector_record {dir det_step det_tau tap_step tap_tau {step_time 27e-9}} {
     close $handle
 }
 
+# The records have no run.log, so the post prints the settling figures and then stops at the
+# Ref levels; this returns what it printed up to there.
 proc detector_post {dir} {
     set saved [array get ::env SIGNOFF_DIR]
     set ::env(SIGNOFF_DIR) [file normalize $dir]
     set failed [catch {exec tclsh benches/detector.tcl 2>@1} output]
     array unset ::env SIGNOFF_DIR
     array set ::env $saved
-    if {$failed} {
+    if {$failed && ![string match "*run.log*" $output]} {
         error "detector.tcl failed: $output"
     }
     return $output
@@ -57,6 +59,13 @@ set flat build/tests/detector_flat
 detector_record $flat 0.0 2e-9 0.0 2e-9
 fails detector_post_no_step {detector_post $flat}
 
+# Without the deck's log the post must fail after the settling figures
+same detector_post_no_log_fails {list [catch {
+    set ::env(SIGNOFF_DIR) [file normalize $falling]
+    exec tclsh benches/detector.tcl 2>@1
+} output] [regexp {settle_ns = } $output]} {1 1}
+array unset ::env SIGNOFF_DIR
+
 # A record that stops before the window ends must fail
 set short build/tests/detector_short
 detector_record $short -0.025 2e-9 -0.022 3e-9
@@ -67,3 +76,22 @@ set handle [open [file join $short settle.txt] w]
 puts $handle [join $rows \n]
 close $handle
 fails detector_post_short_record {detector_post $short}
+
+# REF LEVEL ARITHMETIC
+# The post's procedures alone, without its main body
+source benches/detector.tcl
+
+# On a square law E doubles with 3.01 dB, so 1.5 dB over -24 dBm gives 10 mV times 10^0.15
+near detector_envelope_square_law {envelope_at -22.5 -24 10.0 -21 [expr {10.0 * 10.0 ** 0.3}]} 14.1254 0.001
+near detector_envelope_exponent_one_half {envelope_at -20 -24 10.0 -21 [expr {10.0 * 10.0 ** 0.15}]} 15.8489 0.001
+near detector_envelope_below_bracket {envelope_at -25 -24 10.0 -21 [expr {10.0 * 10.0 ** 0.3}]} 7.9433 0.001
+fails detector_envelope_far_outside {envelope_at -27 -24 10.0 -21 20.0}
+fails detector_envelope_swapped_bracket {envelope_at -22 -21 20.0 -24 10.0}
+fails detector_envelope_no_signal {envelope_at -22 -24 0.0 -21 20.0}
+
+near detector_noise_percent {noise_percent 360.0 24.0} 1.5 1e-9
+fails detector_noise_percent_no_envelope {noise_percent 360.0 0.0}
+
+near detector_log_figure {log_figure "idd_ua = 301.5\ndecision_noise16_uv = 412.25\n" decision_noise16_uv} 412.25 1e-9
+fails detector_log_figure_missing {log_figure "idd_ua = 301.5\n" decision_noise16_uv}
+fails detector_log_figure_garbled {log_figure "decision_noise16_uv = nan\n" decision_noise16_uv}
