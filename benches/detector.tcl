@@ -41,8 +41,28 @@ proc ref_level_dbm {dir att range} {
     }
     close $handle
     set root [pwd]
-    set lines [list "Ref state loss" {*}[lrange $header 1 end] ".include cells.spice" \
-        ".include $root/spice/ind_q10.spice" ".include $root/spice/chain.spice" "vvdd vdd 0 {vdd}"]
+    # The post calls ngspice itself, so the kit's compact models are loaded here
+    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set lines [list "Ref state loss" ".control"]
+    foreach model {psp103 psp103_nqs r3_cmc} {
+        lappend lines "pre_osdi [file join $osdi $model.osdi]"
+    }
+    lappend lines ".endc" {*}[lrange $header 1 end] ".include cells.spice"
+
+    # The run's cells.spice holds the calibration blocks alone, so the chain's cells come from
+    # their schematic netlists, with the subcircuit lines that xschem leaves commented out
+    foreach cell {bt05 bt1 bt2 bt4 pi8 pi16 swdrv trimdrv} {
+        set handle [open [file join $root build xschem $cell.spice] r]
+        foreach line [split [read $handle] \n] {
+            if {[regexp {^\*\*(\.subckt|\.ends)(.*)$} $line -> keyword rest]} {
+                lappend lines "$keyword$rest"
+            } elseif {$line ne ".end"} {
+                lappend lines $line
+            }
+        }
+        close $handle
+    }
+    lappend lines ".include $root/spice/ind_q10.spice" ".include $root/spice/chain.spice" "vvdd vdd 0 {vdd}"
     for {set bit 0} {$bit < 6} {incr bit} {
         lappend lines "vatt$bit att$bit 0 [expr {($att >> $bit) & 1 ? {{vdd}} : 0}]"
     }
