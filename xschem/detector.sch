@@ -204,22 +204,22 @@ C {lab_pin.sym} 1220 1850 0 0 {name=l126 lab=pload}
 C {lab_pin.sym} 1180 1820 0 0 {name=l127 lab=cal_en}
 C {lab_pin.sym} 1220 1820 0 0 {name=l128 lab=VDD}
 T {parks pload} 1160 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=M24 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2050 0 0 {name=l129 lab=pload}
 C {lab_pin.sym} 20 2110 0 0 {name=l130 lab=pload_held}
 C {lab_pin.sym} -20 2080 0 0 {name=l131 lab=wake}
 C {lab_pin.sym} 20 2080 0 0 {name=l132 lab=VSS}
-T {samples the bias in Wake; mirrored live, the reference's noise doubled det's} -40 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2080 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {samples the bias in Wake; mirrored live, the reference's noise doubled det's; scaled with C5} -40 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2080 0 0 {name=M25 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2050 0 0 {name=l133 lab=pload_held}
 C {lab_pin.sym} 320 2110 0 0 {name=l134 lab=pload_held}
 C {lab_pin.sym} 280 2080 0 0 {name=l135 lab=wake_b}
 C {lab_pin.sym} 320 2080 0 0 {name=l136 lab=VSS}
 T {half-size dummy} 260 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 2080 0 0 {name=C5 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 2080 0 0 {name=C5 model=cap_cmim w=20.8u l=20.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 2050 0 0 {name=l137 lab=VDD}
 C {lab_pin.sym} 600 2110 0 0 {name=l138 lab=pload_held}
-T {0.22 pF hold} 560 2130 0 0 0.2 0.2 {}
+T {0.65 pF hold; at 0.22 pF pload_held lagged VDD by 3%, which moved casc and so mid_b under the overlap of M3B} 560 2130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 2080 0 0 {name=M26 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2050 0 0 {name=l139 lab=pload_held}
 C {lab_pin.sym} 920 2110 0 0 {name=l140 lab=VSS}
@@ -230,12 +230,12 @@ C {sg13g2_pr/rppd.sym} 1200 2080 0 0 {name=R9 w=0.5u l=22u model=rppd body=VSS s
 C {lab_pin.sym} 1200 2050 0 0 {name=l143 lab=VDD}
 C {lab_pin.sym} 1200 2110 0 0 {name=l144 lab=casc_src}
 T {twice R7} 1160 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2340 0 0 {name=M41 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2340 0 0 {name=M41 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2310 0 0 {name=l145 lab=casc_src}
 C {lab_pin.sym} 20 2370 0 0 {name=l146 lab=casc_feed}
 C {lab_pin.sym} -20 2340 0 0 {name=l147 lab=pload_held}
 C {lab_pin.sym} 20 2340 0 0 {name=l148 lab=VDD}
-T {half of M21 on the held gate; fed from VDD through a resistor, casc followed the supply and the cascode passed it to load} -40 2390 0 0 0.2 0.2 {}
+T {half of M21 on the held gate; long, so casc keeps its level when VDD moves; fed from VDD through a resistor, casc followed the supply and the cascode passed it to load} -40 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 2340 0 0 {name=M27 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 2310 0 0 {name=l149 lab=casc}
 C {lab_pin.sym} 320 2370 0 0 {name=l150 lab=casc_feed}
@@ -264,7 +264,7 @@ C {sg13g2_pr/rppd.sym} 0 2600 0 0 {name=R10 w=0.5u l=22u model=rppd body=VSS spi
 C {lab_pin.sym} 0 2570 0 0 {name=l165 lab=VDD}
 C {lab_pin.sym} 0 2630 0 0 {name=l166 lab=rcasc_src}
 T {same as R9} -40 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2600 0 0 {name=M42 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2600 0 0 {name=M42 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 2570 0 0 {name=l167 lab=rcasc_src}
 C {lab_pin.sym} 320 2630 0 0 {name=l168 lab=rcasc_feed}
 C {lab_pin.sym} 280 2600 0 0 {name=l169 lab=pload_held}
@@ -338,10 +338,10 @@ C {sg13g2_pr/cap_cpara.sym} 1200 3120 0 0 {name=P5 model=cparasitic C=2.5f spice
 C {lab_pin.sym} 1200 3090 0 0 {name=l211 lab=rload}
 C {lab_pin.sym} 1200 3150 0 0 {name=l212 lab=VSS}
 T {half of P4} 1160 3170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3380 0 0 {name=CB model=cap_cmim w=8.5u l=8.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 3380 0 0 {name=CB model=cap_cmim w=11.1u l=11.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3350 0 0 {name=l500 lab=rf}
 C {lab_pin.sym} 0 3410 0 0 {name=l501 lab=gate_b}
-T {108 fF: gate_b swings about 5 dB under gate, which with M3B at lower current gives the 8 dB search the E of the 16 dB search at 8 dB more RF; a shunt range cap on the gate loaded RFOUT and read the 8 dB step 0.29 dB large} -40 3430 0 0 0.2 0.2 {}
+T {185 fF: with CX, gate_b still swings about 5 dB under gate, and at 0.4 pF M3B's gate-drain overlap is a tenth of the gate, half its share at 0.2 pF; the cell then loads RFOUT with 0.234 pF} -40 3430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 3380 0 0 {name=M3B l=0.13u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 3350 0 0 {name=l502 lab=mid_b}
 C {lab_pin.sym} 320 3410 0 0 {name=l503 lab=VSS}
@@ -354,24 +354,24 @@ C {lab_pin.sym} 620 3410 0 0 {name=l507 lab=mid_b}
 C {lab_pin.sym} 580 3380 0 0 {name=l508 lab=casc_b}
 C {lab_pin.sym} 620 3380 0 0 {name=l509 lab=VSS}
 T {half of M4; 6 um starved mid_b and lost a third of E} 560 3430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 3380 0 0 {name=M6B l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3380 0 0 {name=M6B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 3350 0 0 {name=l510 lab=xb}
 C {lab_pin.sym} 920 3410 0 0 {name=l511 lab=gate_b}
 C {lab_pin.sym} 880 3380 0 0 {name=l512 lab=wake}
 C {lab_pin.sym} 920 3380 0 0 {name=l513 lab=VSS}
-T {diode connection of M3B in Wake, through M6BS; half of M6} 860 3430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3380 0 0 {name=M7B l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode connection of M3B in Wake, through M6BS; M11's width per pF of rgate, so it injects the same charge per unit of gate} 860 3430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3380 0 0 {name=M7B l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 3350 0 0 {name=l514 lab=gate_b}
 C {lab_pin.sym} 1220 3410 0 0 {name=l515 lab=gate_b}
 C {lab_pin.sym} 1180 3380 0 0 {name=l516 lab=wake_b}
 C {lab_pin.sym} 1220 3380 0 0 {name=l517 lab=VSS}
-T {half-size dummy} 1160 3430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3640 0 0 {name=M8B l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half-size dummy, the least width; at 2 um it coupled twelve times the replica's share of wake_b, which follows VDD} 1160 3430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3640 0 0 {name=M8B l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3610 0 0 {name=l518 lab=gate_b}
 C {lab_pin.sym} 20 3670 0 0 {name=l519 lab=VSS}
 C {lab_pin.sym} -20 3640 0 0 {name=l520 lab=cal_en_b}
 C {lab_pin.sym} 20 3640 0 0 {name=l521 lab=VSS}
-T {parks gate_b as M8 parks the gate} -40 3690 0 0 0.2 0.2 {}
+T {parks gate_b as M8 parks the gate; least width, for the least overlap on gate_b} -40 3690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 3640 0 0 {name=M45 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 3610 0 0 {name=l522 lab=VDD}
 C {lab_pin.sym} 320 3670 0 0 {name=l523 lab=range_b}
@@ -430,21 +430,25 @@ C {lab_pin.sym} 20 4190 0 0 {name=l601 lab=xa}
 C {lab_pin.sym} -20 4160 0 0 {name=l602 lab=range_b}
 C {lab_pin.sym} 20 4160 0 0 {name=l603 lab=VSS}
 T {with M6, Wake biases M3 in the 16 dB search only; on the top side, so M6 alone switches the held gate} -40 4210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 4160 0 0 {name=M6BS l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4160 0 0 {name=M6BS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 4130 0 0 {name=l604 lab=top}
 C {lab_pin.sym} 320 4190 0 0 {name=l605 lab=xb}
 C {lab_pin.sym} 280 4160 0 0 {name=l606 lab=range}
 C {lab_pin.sym} 320 4160 0 0 {name=l607 lab=VSS}
-T {with M6B, Wake biases M3B in the 8 dB search only} 260 4210 0 0 0.2 0.2 {}
+T {with M6B, Wake biases M3B in the 8 dB search only; as wide as M6B} 260 4210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 4160 0 0 {name=M8R l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 4130 0 0 {name=l608 lab=gate}
 C {lab_pin.sym} 620 4190 0 0 {name=l609 lab=VSS}
 C {lab_pin.sym} 580 4160 0 0 {name=l610 lab=range}
 C {lab_pin.sym} 620 4160 0 0 {name=l611 lab=VSS}
 T {parks the gate in the 8 dB search: a biased M3 with its cascode off loaded RFOUT through its channel and read the 8 dB step 0.13 dB large} 560 4210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 4160 0 0 {name=M8BR l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 4160 0 0 {name=M8BR l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 4130 0 0 {name=l612 lab=gate_b}
 C {lab_pin.sym} 920 4190 0 0 {name=l613 lab=VSS}
 C {lab_pin.sym} 880 4160 0 0 {name=l614 lab=range_b}
 C {lab_pin.sym} 920 4160 0 0 {name=l615 lab=VSS}
-T {parks gate_b in the 16 dB search} 860 4210 0 0 0.2 0.2 {}
+T {parks gate_b in the 16 dB search; least width} 860 4210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 4420 0 0 {name=CX model=cap_cmim w=7.4u l=7.4u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 4390 0 0 {name=l616 lab=gate_b}
+C {lab_pin.sym} 300 4450 0 0 {name=l617 lab=VSS}
+T {82 fF: gate_b grows to about 0.4 pF while CB keeps its swing, so the overlap and every switch share less of it} 260 4470 0 0 0.2 0.2 {}
