@@ -1,8 +1,5 @@
 * prephase supply dip between Ref and the latch edge
-* Detector, divider and comparator share one supply, which dips 3 mV 5 ns into Test and stays
-* low across the latch, as switch drivers and neighbouring channels do. The held tap returns to
-* rep, which must follow VDD as det does, or the dip reads as envelope. Each search runs with
-* its own input device (range high for the 8 dB search, low for the 16 dB search).
+* The held tap returns to rep, which must follow VDD as det does, or the dip reads as envelope.
 
 .param dip=0 range_level=0 probe=0
 
@@ -14,9 +11,9 @@ rload rfout 0 50
 
 * SEQUENCE OF ONE DECISION
 * Wake 0 to 40 ns, Null to 80 ns, Ref to 110 ns, Test to 140 ns. hold rises 25 ns into Null
-* (65 ns), tracks again when Ref starts and holds again 25 ns into Ref (105 ns); nulling falls
-* 35 ns into Null (75 ns) and latch rises 25 ns into Test (135 ns). The logic drives every
-* control with 100 ps edges through about 500 Ohm.
+* (65 ns), tracks again when Ref starts and holds again 25 ns into Ref (105 ns). nulling falls
+* 35 ns into Null (75 ns) and latch rises 25 ns into Test (135 ns). VDD dips 3 mV 5 ns into
+* Test and stays low across the latch.
 vcal cal_src 0 dc {vdd}
 vrange range_src 0 dc {range_level}
 vwake wake_src 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
@@ -32,7 +29,8 @@ rlatch latch_src latch 500
 
 * GAIN PROBE
 * In the gain run, 1 uA drawn from det at the start of Test steps the comparator's input by
-* about a millivolt, through the same operating point as the dip.
+* about 0.5 mV at the operating point of the dip. The shift at the StrongARM's inputs is
+* divided by the gain so found, so the preamplifier's own supply sensitivity counts.
 iprobe det 0 pwl(0 0 110n 0 110.1n {probe})
 
 * DEVICES UNDER TEST

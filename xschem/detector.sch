@@ -347,7 +347,7 @@ C {lab_pin.sym} 320 3350 0 0 {name=l502 lab=mid_b}
 C {lab_pin.sym} 320 3410 0 0 {name=l503 lab=VSS}
 C {lab_pin.sym} 280 3380 0 0 {name=l504 lab=gate_b}
 C {lab_pin.sym} 320 3380 0 0 {name=l505 lab=VSS}
-T {the 8 dB search device, half of M3 as the replica; with it the cell loads RFOUT with 0.196 pF in use, 8 fF more than with the range shunt, and 0.195 to 0.206 pF in the searches} 260 3430 0 0 0.2 0.2 {}
+T {the 8 dB search device, half of M3 as the replica; its 43 fF of gate-drain overlap sees mid_b, which follows casc and the load} 260 3430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 3380 0 0 {name=M4B l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 3350 0 0 {name=l506 lab=load}
 C {lab_pin.sym} 620 3410 0 0 {name=l507 lab=mid_b}
