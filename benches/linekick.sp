@@ -22,13 +22,13 @@ rload rfout_pad 0 50
 
 * SEQUENCE OF ONE 16 DB DECISION
 * Wake 0 to 40 ns and Null to 80 ns at att 63, Ref to 110 ns at att 31, Test to 140 ns at
-* att 32 with pi16 arm a at 4 and arm b at 3. hold rises at 65 ns, nulling falls and hold
-* tracks from 75 ns, hold holds again from 105 ns, and latch rises at 135 ns.
+* att 32 with pi16 arm a at 4 and arm b at 3. hold rises at 65 ns, nulling falls at 75 ns,
+* hold tracks from 80 ns and holds again from 105 ns, and latch rises at 135 ns.
 vcal cal_en 0 dc {vdd}
 vrange range 0 dc 0
 vwake wake 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
 vnull nulling 0 pwl(0 {vdd} 75n {vdd} 75.1n 0)
-vhold hold 0 pwl(0 0 65n 0 65.1n {vdd} 75n {vdd} 75.1n 0 105n 0 105.1n {vdd})
+vhold hold 0 pwl(0 0 65n 0 65.1n {vdd} 80n {vdd} 80.1n 0 105n 0 105.1n {vdd})
 vlatch latch 0 pwl(0 0 135n 0 135.1n {vdd})
 vlow low 0 dc 0
 vhigh high 0 dc {vdd}
