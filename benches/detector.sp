@@ -128,6 +128,7 @@ alter vrange dc = 0
 alter rbleed1 = 1e15
 alter rbleed2 = 1e15
 alter rbleed3 = 1e15
+alter rbleed4 = 1e15
 alter vwake dc = $vdd_level
 alter vwake_sequence dc = $vdd_level
 option method=trap
