@@ -42,17 +42,17 @@ rrange range_drive range 500
 
 * Outside the Wake recovery runs the hold tracks, so the tap carries the hold capacitor through
 * its switch, and the clamps stay on. vsequence switches to Wake and three decisions on the
-* control edges of the logic (Null starts at 40, 140 and 240 ns).
+* control edges of the logic (Null starts at 40, 150 and 250 ns, the first lasting five clocks).
 vsequence sequence 0 dc 0
 vwake_sequence wake_long 0 dc 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
 vhold_sequence hold_sequence 0 pwl(0 0
-+ 65n 0 65.1n {vdd} 80n {vdd} 80.1n 0 105n 0 105.1n {vdd} 140n {vdd} 140.1n 0
-+ 165n 0 165.1n {vdd} 180n {vdd} 180.1n 0 205n 0 205.1n {vdd} 240n {vdd} 240.1n 0
-+ 265n 0 265.1n {vdd} 280n {vdd} 280.1n 0 305n 0 305.1n {vdd} 340n {vdd} 340.1n 0)
++ 75n 0 75.1n {vdd} 90n {vdd} 90.1n 0 115n 0 115.1n {vdd} 150n {vdd} 150.1n 0
++ 175n 0 175.1n {vdd} 190n {vdd} 190.1n 0 215n 0 215.1n {vdd} 250n {vdd} 250.1n 0
++ 275n 0 275.1n {vdd} 290n {vdd} 290.1n 0 315n 0 315.1n {vdd} 350n {vdd} 350.1n 0)
 vnulling_sequence nulling_sequence 0 pwl(0 {vdd}
-+ 75n {vdd} 75.1n 0 140n 0 140.1n {vdd} 175n {vdd} 175.1n 0 240n 0 240.1n {vdd} 275n {vdd} 275.1n 0)
++ 85n {vdd} 85.1n 0 150n 0 150.1n {vdd} 185n {vdd} 185.1n 0 250n 0 250.1n {vdd} 285n {vdd} 285.1n 0)
 vlatch_sequence latch_sequence 0 pwl(0 0
-+ 135n 0 135.1n {vdd} 145n {vdd} 145.1n 0 235n 0 235.1n {vdd} 245n {vdd} 245.1n 0 335n 0 335.1n {vdd} 345n {vdd} 345.1n 0)
++ 145n 0 145.1n {vdd} 155n {vdd} 155.1n 0 245n 0 245.1n {vdd} 255n {vdd} 255.1n 0 345n 0 345.1n {vdd} 355n {vdd} 355.1n 0)
 bwake wake_drive 0 v = v(sequence) * v(wake_long) + (1 - v(sequence)) * v(wake_short)
 rwake wake_drive wake 500
 bhold hold_drive 0 v = v(sequence) * v(hold_sequence)
@@ -183,25 +183,25 @@ alter vsearch8 dc = 0
 alter vscale dc = 0
 alter vsequence dc = 1
 save v(det) v(xcmp.held)
-tran 100p 340n 0 50p
+tran 100p 350n 0 50p
 let input_difference = v(xcmp.held) - v(det)
-meas tran release_0 avg input_difference from=74n to=75n
-meas tran latch_0 avg input_difference from=134n to=135n
-meas tran release_1 avg input_difference from=174n to=175n
-meas tran latch_1 avg input_difference from=234n to=235n
-meas tran release_2 avg input_difference from=274n to=275n
-meas tran latch_2 avg input_difference from=334n to=335n
+meas tran release_0 avg input_difference from=84n to=85n
+meas tran latch_0 avg input_difference from=144n to=145n
+meas tran release_1 avg input_difference from=184n to=185n
+meas tran latch_1 avg input_difference from=244n to=245n
+meas tran release_2 avg input_difference from=284n to=285n
+meas tran latch_2 avg input_difference from=344n to=345n
 let first_offset8_uv = ((latch_0 - release_0) - ((latch_1 - release_1) + (latch_2 - release_2)) / 2) * 1e6
 set first_offset8_uv = "$&first_offset8_uv"
 alter vrange dc = 0
-tran 100p 340n 0 50p
+tran 100p 350n 0 50p
 let input_difference = v(xcmp.held) - v(det)
-meas tran release_0 avg input_difference from=74n to=75n
-meas tran latch_0 avg input_difference from=134n to=135n
-meas tran release_1 avg input_difference from=174n to=175n
-meas tran latch_1 avg input_difference from=234n to=235n
-meas tran release_2 avg input_difference from=274n to=275n
-meas tran latch_2 avg input_difference from=334n to=335n
+meas tran release_0 avg input_difference from=84n to=85n
+meas tran latch_0 avg input_difference from=144n to=145n
+meas tran release_1 avg input_difference from=184n to=185n
+meas tran latch_1 avg input_difference from=244n to=245n
+meas tran release_2 avg input_difference from=284n to=285n
+meas tran latch_2 avg input_difference from=344n to=345n
 let first_offset16_uv = ((latch_0 - release_0) - ((latch_1 - release_1) + (latch_2 - release_2)) / 2) * 1e6
 
 * FIGURES

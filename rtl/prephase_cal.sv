@@ -30,14 +30,14 @@ module prephase_cal (
     localparam logic [2:0] POWER_UP_CODE = 3'd4;
 
     step_t      step;
-    logic [1:0] count;
+    logic [2:0] count;
     logic [1:0] bit_index;
     logic [2:0] sar;
     logic       search16;
     logic       started;
 
     step_t      step_next;
-    logic [1:0] count_next;
+    logic [2:0] count_next;
     logic [1:0] bit_index_next;
     logic [2:0] sar_next;
     logic       search16_next;
@@ -46,20 +46,29 @@ module prephase_cal (
     logic [2:0] trim16_next;
 
     logic [2:0] trial;
+    logic [2:0] last_count;
     logic       last_clock;
     logic       testing_next;
 
     logic [5:0] att_cal;
     logic       clamp;         // Wake and Null
     logic       testing;       // Test
-    logic       opening;       // 25 ns into Null to 5 ns into Ref
-    logic       released;      // 35 ns into Null to 5 ns into Ref
+    logic       opening;       // 15 ns before Ref to 5 ns into it
+    logic       released;      // 5 ns before Ref to 5 ns into it
     logic       window;        // 25 ns into Ref to 5 ns into Test
     logic       strobe;        // 25 ns into Test to 5 ns into the next step
 
     assign trial      = sar | (3'b001 << bit_index);
-    // Wake and Null last four clocks, Ref and Test three
-    assign last_clock = step == REF || step == TEST ? count == 2'd2 : count == 2'd3;
+    // Wake and Null last four clocks, Ref and Test three. The first Null of a search lasts
+    // five, so the front end's recovery from Wake has settled before the first null sample.
+    always_comb begin
+        case (step)
+            REF, TEST: last_count = 3'd2;
+            NULL_STEP: last_count = bit_index == 2'd2 ? 3'd4 : 3'd3;
+            default:   last_count = 3'd3;
+        endcase
+    end
+    assign last_clock = count == last_count;
 
     // NEXT STATE
     always_comb begin
@@ -86,7 +95,7 @@ module prephase_cal (
                 end
             endcase
         end else if (busy) begin
-            count_next = last_clock ? 2'd0 : count + 2'd1;
+            count_next = last_clock ? 3'd0 : count + 3'd1;
             if (last_clock) begin
                 case (step)
                     WAKE:      step_next = NULL_STEP;
@@ -127,7 +136,7 @@ module prephase_cal (
             busy      <= 1'b0;
             search16  <= 1'b0;
             step      <= WAKE;
-            count     <= 2'd0;
+            count     <= 3'd0;
             bit_index <= 2'd2;
             sar       <= 3'd0;
             trim8     <= POWER_UP_CODE;
@@ -178,10 +187,10 @@ module prephase_cal (
             window   <= 1'b0;
             strobe   <= 1'b0;
         end else begin
-            opening  <= busy && step == NULL_STEP && count >= 2'd2;
-            released <= busy && step == NULL_STEP && count == 2'd3;
-            window   <= busy && step == REF && count == 2'd2;
-            strobe   <= busy && step == TEST && count == 2'd2;
+            opening  <= busy && step == NULL_STEP && count >= last_count - 3'd1;
+            released <= busy && step == NULL_STEP && last_clock;
+            window   <= busy && step == REF && last_clock;
+            strobe   <= busy && step == TEST && last_clock;
         end
     end
 

@@ -4,7 +4,7 @@
 module tb_prephase_cal;
 
     localparam real CLOCK_NS = 10.0;
-    localparam int  SEARCH_CLOCKS = 34;
+    localparam int  SEARCH_CLOCKS = 35;
 
     logic       clk = 1'b0;
     logic       clock_on = 1'b1;
@@ -93,20 +93,22 @@ module tb_prephase_cal;
 
     // Null, Ref and Test of each decision from its Null start, as the comparator needs them
     task automatic expect_search(input real start);
-        real null_start;
+        real null_start, ref_start;
         expect_edge("wake", 1, start);
         expect_edge("wake", 0, start + 40.0);
         expect_edge("nulling", 1, start);
+        // the first Null of a search lasts five clocks, the others four
         for (int decision = 0; decision < 3; decision++) begin
-            null_start = start + 40.0 + 100.0 * decision;
+            null_start = start + 40.0 + (decision > 0 ? 10.0 : 0.0) + 100.0 * decision;
+            ref_start = null_start + (decision > 0 ? 40.0 : 50.0);
             if (decision > 0) expect_edge("nulling", 1, null_start);
-            expect_edge("hold", 1, null_start + 25.0);
-            expect_edge("nulling", 0, null_start + 35.0);
-            expect_edge("hold", 0, null_start + 40.0);
-            expect_edge("hold", 1, null_start + 65.0);
-            expect_edge("latch", 1, null_start + 95.0);
-            expect_edge("hold", 0, null_start + 100.0);
-            expect_edge("latch", 0, null_start + 105.0);
+            expect_edge("hold", 1, ref_start - 15.0);
+            expect_edge("nulling", 0, ref_start - 5.0);
+            expect_edge("hold", 0, ref_start);
+            expect_edge("hold", 1, ref_start + 25.0);
+            expect_edge("latch", 1, ref_start + 55.0);
+            expect_edge("hold", 0, ref_start + 60.0);
+            expect_edge("latch", 0, ref_start + 65.0);
         end
     endtask
 
@@ -230,11 +232,12 @@ module tb_prephase_cal;
     task automatic check_state(input int clock);
         int  place = clock % SEARCH_CLOCKS;
         bit  coarse = mode == 2'd0 && clock < SEARCH_CLOCKS;
-        int  phase = (place - 4) % 10;
-        bit  test = place >= 4 && phase >= 7;
+        int  null_clocks = place < 15 ? 5 : 4;
+        int  phase = place < 15 ? place - 4 : (place - 15) % 10;
+        bit  test = place >= 4 && phase >= null_clocks + 3;
         logic [5:0] want;
-        if (place < 4 || phase < 4) want = 6'd63;
-        else if (phase < 7)         want = coarse ? 6'd15 : 6'd31;
+        if (place < 4 || phase < null_clocks) want = 6'd63;
+        else if (phase < null_clocks + 3)     want = coarse ? 6'd15 : 6'd31;
         else                        want = coarse ? 6'd16 : 6'd32;
         if (att_q !== want || cal_en !== 1'b1 || range !== coarse) state_errors++;
         if (test && coarse)
@@ -318,7 +321,7 @@ module tb_prephase_cal;
         check("mode 0 trim8 rounds 2.6 up to 3", trim8 == 3'd3);
         check("mode 0 trim16 rounds 5.3 down to 5", trim16 == 3'd5);
         check("mode 0 six decisions", latches == 6);
-        check("mode 0 lasts 68 clocks", busy_clocks == 68);
+        check("mode 0 lasts 70 clocks", busy_clocks == 70);
         passes_att("mode 0");
 
         exact8 = 6.9;
@@ -353,7 +356,7 @@ module tb_prephase_cal;
         check("mode 1 keeps trim8 preset", trim8 == 3'd6);
         check("mode 1 trim16 rounds 3.4 to 3", trim16 == 3'd3);
         check("mode 1 three decisions", latches == 3);
-        check("mode 1 lasts 34 clocks", busy_clocks == 34);
+        check("mode 1 lasts 35 clocks", busy_clocks == 35);
         passes_att("mode 1");
 
         exact16 = 0.45;
