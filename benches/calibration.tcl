@@ -353,9 +353,9 @@ proc calbench::schedule {mode} {
         lappend steps [list wake $t]
         set t [expr {$t + 4 * $clock_ns}]
         for {set decision 0} {$decision < 3} {incr decision} {
-            # the first Null of a search lasts a clock longer, for the recovery from Wake
+            # the first Null of a search lasts two clocks longer, for the recovery from Wake
             lappend steps [list null $t]
-            set t [expr {$t + ($decision == 0 ? 5 : 4) * $clock_ns}]
+            set t [expr {$t + ($decision == 0 ? 6 : 4) * $clock_ns}]
             lappend steps [list ref $t]
             set t [expr {$t + 3 * $clock_ns}]
             lappend steps [list test $t]

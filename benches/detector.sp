@@ -42,17 +42,17 @@ rrange range_drive range 500
 
 * Outside the Wake recovery runs the hold tracks, so the tap carries the hold capacitor through
 * its switch, and the clamps stay on. vsequence switches to Wake and three decisions on the
-* control edges of the logic (Null starts at 40, 150 and 250 ns, the first lasting five clocks).
+* control edges of the logic (Null starts at 40, 160 and 260 ns, the first lasting six clocks).
 vsequence sequence 0 dc 0
 vwake_sequence wake_long 0 dc 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
 vhold_sequence hold_sequence 0 pwl(0 0
-+ 75n 0 75.1n {vdd} 90n {vdd} 90.1n 0 115n 0 115.1n {vdd} 150n {vdd} 150.1n 0
-+ 175n 0 175.1n {vdd} 190n {vdd} 190.1n 0 215n 0 215.1n {vdd} 250n {vdd} 250.1n 0
-+ 275n 0 275.1n {vdd} 290n {vdd} 290.1n 0 315n 0 315.1n {vdd} 350n {vdd} 350.1n 0)
++ 85n 0 85.1n {vdd} 100n {vdd} 100.1n 0 125n 0 125.1n {vdd} 160n {vdd} 160.1n 0
++ 185n 0 185.1n {vdd} 200n {vdd} 200.1n 0 225n 0 225.1n {vdd} 260n {vdd} 260.1n 0
++ 285n 0 285.1n {vdd} 300n {vdd} 300.1n 0 325n 0 325.1n {vdd} 360n {vdd} 360.1n 0)
 vnulling_sequence nulling_sequence 0 pwl(0 {vdd}
-+ 85n {vdd} 85.1n 0 150n 0 150.1n {vdd} 185n {vdd} 185.1n 0 250n 0 250.1n {vdd} 285n {vdd} 285.1n 0)
++ 95n {vdd} 95.1n 0 160n 0 160.1n {vdd} 195n {vdd} 195.1n 0 260n 0 260.1n {vdd} 295n {vdd} 295.1n 0)
 vlatch_sequence latch_sequence 0 pwl(0 0
-+ 145n 0 145.1n {vdd} 155n {vdd} 155.1n 0 245n 0 245.1n {vdd} 255n {vdd} 255.1n 0 345n 0 345.1n {vdd} 355n {vdd} 355.1n 0)
++ 155n 0 155.1n {vdd} 165n {vdd} 165.1n 0 255n 0 255.1n {vdd} 265n {vdd} 265.1n 0 355n 0 355.1n {vdd} 365n {vdd} 365.1n 0)
 bwake wake_drive 0 v = v(sequence) * v(wake_long) + (1 - v(sequence)) * v(wake_short)
 rwake wake_drive wake 500
 bhold hold_drive 0 v = v(sequence) * v(hold_sequence)
@@ -183,25 +183,25 @@ alter vsearch8 dc = 0
 alter vscale dc = 0
 alter vsequence dc = 1
 save v(det) v(xcmp.held)
-tran 100p 350n 0 50p
+tran 100p 360n 0 50p
 let input_difference = v(xcmp.held) - v(det)
-meas tran release_0 avg input_difference from=84n to=85n
-meas tran latch_0 avg input_difference from=144n to=145n
-meas tran release_1 avg input_difference from=184n to=185n
-meas tran latch_1 avg input_difference from=244n to=245n
-meas tran release_2 avg input_difference from=284n to=285n
-meas tran latch_2 avg input_difference from=344n to=345n
+meas tran release_0 avg input_difference from=94n to=95n
+meas tran latch_0 avg input_difference from=154n to=155n
+meas tran release_1 avg input_difference from=194n to=195n
+meas tran latch_1 avg input_difference from=254n to=255n
+meas tran release_2 avg input_difference from=294n to=295n
+meas tran latch_2 avg input_difference from=354n to=355n
 let first_offset8_uv = ((latch_0 - release_0) - ((latch_1 - release_1) + (latch_2 - release_2)) / 2) * 1e6
 set first_offset8_uv = "$&first_offset8_uv"
 alter vrange dc = 0
-tran 100p 350n 0 50p
+tran 100p 360n 0 50p
 let input_difference = v(xcmp.held) - v(det)
-meas tran release_0 avg input_difference from=84n to=85n
-meas tran latch_0 avg input_difference from=144n to=145n
-meas tran release_1 avg input_difference from=184n to=185n
-meas tran latch_1 avg input_difference from=244n to=245n
-meas tran release_2 avg input_difference from=284n to=285n
-meas tran latch_2 avg input_difference from=344n to=345n
+meas tran release_0 avg input_difference from=94n to=95n
+meas tran latch_0 avg input_difference from=154n to=155n
+meas tran release_1 avg input_difference from=194n to=195n
+meas tran latch_1 avg input_difference from=254n to=255n
+meas tran release_2 avg input_difference from=294n to=295n
+meas tran latch_2 avg input_difference from=354n to=355n
 let first_offset16_uv = ((latch_0 - release_0) - ((latch_1 - release_1) + (latch_2 - release_2)) / 2) * 1e6
 
 * FIGURES

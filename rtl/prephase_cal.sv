@@ -60,11 +60,11 @@ module prephase_cal (
 
     assign trial      = sar | (3'b001 << bit_index);
     // Wake and Null last four clocks, Ref and Test three. The first Null of a search lasts
-    // five, so the front end's recovery from Wake has settled before the first null sample.
+    // six, so the front end's recovery from Wake has settled before the first null sample.
     always_comb begin
         case (step)
             REF, TEST: last_count = 3'd2;
-            NULL_STEP: last_count = bit_index == 2'd2 ? 3'd4 : 3'd3;
+            NULL_STEP: last_count = bit_index == 2'd2 ? 3'd5 : 3'd3;
             default:   last_count = 3'd3;
         endcase
     end

@@ -4,18 +4,18 @@ source benches/calibration.tcl
 set ::env(SIGNOFF_VDD) 1.2
 set calbench::vdd 1.2
 
-# SCHEDULE: reset at 10 ns, busy from the rising edge at 15 ns, 35 clocks a search
+# SCHEDULE: reset at 10 ns, busy from the rising edge at 15 ns, 36 clocks a search
 proc step_start {mode index} {
     lindex [lindex [calbench::schedule $mode] 2] $index 1
 }
-same schedule_mode1_span {lrange [calbench::schedule 1] 0 1} {15.0 365.0}
-same schedule_mode0_span {lrange [calbench::schedule 0] 0 1} {15.0 715.0}
-same schedule_first_test {step_start 1 3} 135.0
-same schedule_first_ref {step_start 1 2} 105.0
-same schedule_second_null {step_start 1 4} 165.0
-same schedule_second_ref {step_start 1 5} 205.0
+same schedule_mode1_span {lrange [calbench::schedule 1] 0 1} {15.0 375.0}
+same schedule_mode0_span {lrange [calbench::schedule 0] 0 1} {15.0 735.0}
+same schedule_first_test {step_start 1 3} 145.0
+same schedule_first_ref {step_start 1 2} 115.0
+same schedule_second_null {step_start 1 4} 175.0
+same schedule_second_ref {step_start 1 5} 215.0
 same schedule_second_wake {lindex [lindex [calbench::schedule 0] 2 10] 0} wake
-same schedule_second_wake_start {step_start 0 10} 365.0
+same schedule_second_wake_start {step_start 0 10} 375.0
 same schedule_steps {llength [lindex [calbench::schedule 0] 2]} 20
 
 # CONTROL LEVELS: att 16 is bit 4 alone, codes are LSB first and active low
@@ -125,7 +125,7 @@ proc deck_lines {built pattern} {
 }
 set mode1 [calbench::transient_deck 1 3 4 $noise prephase_cal.vvp]
 same deck_mode1_decisions {deck_lines $mode1 {^meas tran held_([0-9]+) avg held_diff from=window_\1 to=latch_\1$}} 3
-same deck_mode1_stop {dict get $mode1 stop} 370.0
+same deck_mode1_stop {dict get $mode1 stop} 380.0
 same deck_latch_window {deck_lines $mode1 {^let window_2 = latch_2 - 1e-9$}} 1
 same deck_mode1_busy_end {deck_lines $mode1 {^meas tran busy_end }} 1
 same deck_hold_in_top {deck_lines $mode1 {^xdut .* cal_en wake nulling hold range latch cmp det rep tap vdd 0 prephase_analog$}} 1
@@ -135,15 +135,15 @@ same deck_port_caps {deck_lines $mode1 {^(cin rfin_pad rfin|cout rfout rfout_pad
 same deck_noise_at_loads {deck_lines $mode1 {^inoise[01] 0 xdut\.xdet\.r?load pwl\(}} 2
 same deck_no_noise_at_det {deck_lines $mode1 {^i\S* 0 (det|tap) }} 0
 same deck_dip_in_tests {regexp -all {n 1.197} [lindex [split [dict get $mode1 deck] \n] [lsearch -regexp [split [dict get $mode1 deck] \n] {^vdd supply}]]} 6
-same deck_cmp_read {deck_lines $mode1 {^meas tran cmp_2 find v\(cmp\) at=365.0n$}} 1
+same deck_cmp_read {deck_lines $mode1 {^meas tran cmp_2 find v\(cmp\) at=375.0n$}} 1
 set mode0 [calbench::transient_deck 0 4 4 $noise prephase_cal.vvp]
 same deck_mode0_decisions {deck_lines $mode0 {^meas tran held_[0-9]+ }} 6
 set first [calbench::transient_deck 0 4 4 $noise prephase_cal.vvp -decisions 1 -reltol 1e-4 -step_ps 1.25]
 same deck_first_decision {deck_lines $first {^meas tran held_0 }} 1
-same deck_first_stop {dict get $first stop} 166.0
+same deck_first_stop {dict get $first stop} 176.0
 same deck_first_no_busy_end {deck_lines $first {busy_end}} 0
 same deck_fine_reltol {deck_lines $first {^\.option reltol=1e-4 method=}} 1
-same deck_fine_step {deck_lines $first {^tran 1.25p 166.0n 0 1.25p$}} 1
+same deck_fine_step {deck_lines $first {^tran 1.25p 176.0n 0 1.25p$}} 1
 same deck_cpu_figure {deck_lines $first {^rusage time$}} 1
 set slice [calbench::transient_deck 0 4 4 $noise prephase_cal.vvp -slice_ns 10]
 same deck_slice_stop {dict get $slice stop} 25.0

@@ -4,7 +4,7 @@
 module tb_prephase_cal;
 
     localparam real CLOCK_NS = 10.0;
-    localparam int  SEARCH_CLOCKS = 35;
+    localparam int  SEARCH_CLOCKS = 36;
 
     logic       clk = 1'b0;
     logic       clock_on = 1'b1;
@@ -97,10 +97,10 @@ module tb_prephase_cal;
         expect_edge("wake", 1, start);
         expect_edge("wake", 0, start + 40.0);
         expect_edge("nulling", 1, start);
-        // the first Null of a search lasts five clocks, the others four
+        // the first Null of a search lasts six clocks, the others four
         for (int decision = 0; decision < 3; decision++) begin
-            null_start = start + 40.0 + (decision > 0 ? 10.0 : 0.0) + 100.0 * decision;
-            ref_start = null_start + (decision > 0 ? 40.0 : 50.0);
+            null_start = start + 40.0 + (decision > 0 ? 20.0 : 0.0) + 100.0 * decision;
+            ref_start = null_start + (decision > 0 ? 40.0 : 60.0);
             if (decision > 0) expect_edge("nulling", 1, null_start);
             expect_edge("hold", 1, ref_start - 15.0);
             expect_edge("nulling", 0, ref_start - 5.0);
@@ -232,8 +232,8 @@ module tb_prephase_cal;
     task automatic check_state(input int clock);
         int  place = clock % SEARCH_CLOCKS;
         bit  coarse = mode == 2'd0 && clock < SEARCH_CLOCKS;
-        int  null_clocks = place < 15 ? 5 : 4;
-        int  phase = place < 15 ? place - 4 : (place - 15) % 10;
+        int  null_clocks = place < 16 ? 6 : 4;
+        int  phase = place < 16 ? place - 4 : (place - 16) % 10;
         bit  test = place >= 4 && phase >= null_clocks + 3;
         logic [5:0] want;
         if (place < 4 || phase < null_clocks) want = 6'd63;
@@ -321,7 +321,7 @@ module tb_prephase_cal;
         check("mode 0 trim8 rounds 2.6 up to 3", trim8 == 3'd3);
         check("mode 0 trim16 rounds 5.3 down to 5", trim16 == 3'd5);
         check("mode 0 six decisions", latches == 6);
-        check("mode 0 lasts 70 clocks", busy_clocks == 70);
+        check("mode 0 lasts 72 clocks", busy_clocks == 72);
         passes_att("mode 0");
 
         exact8 = 6.9;
@@ -356,7 +356,7 @@ module tb_prephase_cal;
         check("mode 1 keeps trim8 preset", trim8 == 3'd6);
         check("mode 1 trim16 rounds 3.4 to 3", trim16 == 3'd3);
         check("mode 1 three decisions", latches == 3);
-        check("mode 1 lasts 35 clocks", busy_clocks == 35);
+        check("mode 1 lasts 36 clocks", busy_clocks == 36);
         passes_att("mode 1");
 
         exact16 = 0.45;
