@@ -83,10 +83,10 @@ rbleed_store_h xdut.store_h xdut.vcm {rbleed}
 rbleed_store_d xdut.store_d xdut.vcm {rbleed}
 rbleed_sa_h xdut.sa_h xdut.vcm {rbleed}
 rbleed_sa_d xdut.sa_d xdut.vcm {rbleed}
-echarge_store_h charge_store_h 0 xdut.o1h xdut.store_h 1
-echarge_store_d charge_store_d 0 xdut.o1d xdut.store_d 1
-echarge_sa_h charge_sa_h 0 xdut.o3h xdut.sa_h 1
-echarge_sa_d charge_sa_d 0 xdut.o3d xdut.sa_d 1
+* The two storage pairs' voltages, the first scaled by the gain from stage 1 to stage 3
+.param charge_gain=1
+bcharge_h charge_h 0 v = {charge_gain} * (v(xdut.o1h) - v(xdut.store_h)) + v(xdut.o3h) - v(xdut.sa_h)
+bcharge_d charge_d 0 v = {charge_gain} * (v(xdut.o1d) - v(xdut.store_d)) + v(xdut.o3d) - v(xdut.sa_d)
 
 * STRONGARM PINS
 .param rsa=1e12 ramp_dir=1
@@ -292,12 +292,13 @@ rusage time
 
 * NOISE ESTIMATE
 * ngspice devices are silent in a transient, so this is an estimate. At the clamp release each pair
-* of storage capacitors keeps the voltage across it, which carries the noise of the stages ahead
-* through the band they have with the clamps on, and the clamps' own kT/C. Stage 1 and the first
-* pair are referred to the input by stage 1's gain with the clamps on, stages 2 and 3 and the
-* second pair by the gain to stage 3's output. At the latch the preamplifier's noise is read at
-* the StrongARM's inputs through the band it has after the release. The hold node is sampled twice,
-* in Null and at the end of Ref, with its capacitance read from its impedance at 100 MHz.
+* of storage capacitors keeps the voltage across it, with the noise of the stages ahead through the
+* band they have with the clamps on and the clamps' own kT/C. Both pairs are read as one sum,
+* since the first pair's clamps are weak enough that stage 1's noise reaches the second pair too,
+* and the sum is referred to the input by the gain to stage 3's output. At the latch the
+* preamplifier's noise is read at the StrongARM's inputs through the band it has after the
+* release. The hold node is sampled twice, in Null and at the end of Ref, with its capacitance read
+* from its impedance at 100 MHz.
 alterparam hold_dc=0
 alterparam rbleed=1g
 reset
@@ -308,6 +309,8 @@ let latch_response = abs(v(xdut.sa_h) - v(xdut.sa_d))
 let gain_latch = latch_response[0]
 let third_response = abs(v(xdut.o3h) - v(xdut.o3d))
 let gain_third = third_response[0]
+let first_response = abs(v(xdut.o1h) - v(xdut.o1d))
+let charge_gain = gain_third / first_response[0]
 let relative = latch_response / gain_latch
 meas ac corner when relative=0.7071 fall=1
 let band_ns = 1e9 / (2 * pi * corner)
@@ -318,23 +321,19 @@ set band_ns = "$&band_ns"
 set latch_uv = "$&latch_uv"
 
 * clamps on
+alterparam charge_gain = $&charge_gain
 alterparam null_dc=1
 reset
-noise v(charge_store_h, charge_store_d) vpin_det dec 20 1meg 10g
+noise v(charge_h, charge_d) vpin_det dec 20 1meg 10g
 set release_onoise = "$&onoise_total"
-noise v(charge_sa_h, charge_sa_d) vpin_det dec 20 1meg 10g
-set third_onoise = "$&onoise_total"
 ac dec 20 1meg 10g
 let release_response = abs(v(xdut.o1h) - v(xdut.o1d))
-let gain_release = release_response[0]
-let relative = release_response / gain_release
+let relative = release_response / release_response[0]
 meas ac null_corner when relative=0.7071 fall=1
 let null_band_ns = 1e9 / (2 * pi * null_corner)
-let release_uv = 1e6 * $release_onoise / gain_release
-let third_uv = 1e6 * $third_onoise / $gain_third
+let release_uv = 1e6 * $release_onoise / $gain_third
 set null_band_ns = "$&null_band_ns"
 set release_uv = "$&release_uv"
-set third_uv = "$&third_uv"
 
 * hold node with the hold open
 alterparam null_dc=0
@@ -348,14 +347,13 @@ let chold = -1 / (2 * pi * 100e6 * imag(v(xdut.held) - v(pin)))
 let chold_pf = 1e12 * chold
 let kt = 1.380649e-23 * ($temp + 273.15)
 let hold_uv = 1e6 * sqrt(2 * kt / chold)
-let noise_uv = sqrt($release_uv^2 + $latch_uv^2 + $third_uv^2 + hold_uv^2)
+let noise_uv = sqrt($release_uv^2 + $latch_uv^2 + hold_uv^2)
 echo band_ns = $band_ns
 echo null_band_ns = $null_band_ns
 echo gain_latch = $gain_latch
 echo chold_pf = $&chold_pf
 echo release_uv = $release_uv
 echo latch_uv = $latch_uv
-echo third_uv = $third_uv
 echo hold_uv = $&hold_uv
 echo noise_uv = $&noise_uv
 rusage time
