@@ -26,10 +26,11 @@ comparator testbench on the detector and divider: noise estimate, gain, resoluti
 .csparam scale_now={scale}
 
 * RF SOURCE
-* Wake to 40 ns, then two decisions of 100 ns. The envelope moves at each clock edge with 1 ns
-* ramps as the attenuator bits settle.
-venv envelope 0 pwl(0 {a_null} 80n {a_null} 81n {a_ref} 110n {a_ref} 111n {a_high} 140n {a_high}
-+ 141n {a_null} 180n {a_null} 181n {a_ref} 210n {a_ref} 211n {a_low} 240n {a_low} 241n {a_null})
+* Wake to 40 ns, then the search's first decision, whose Null lasts six clocks, and a second
+* decision of 100 ns. The envelope moves at each clock edge with 1 ns ramps as the attenuator bits
+* settle.
+venv envelope 0 pwl(0 {a_null} 100n {a_null} 101n {a_ref} 130n {a_ref} 131n {a_high} 160n {a_high}
++ 161n {a_null} 200n {a_null} 201n {a_ref} 230n {a_ref} 231n {a_low} 260n {a_low} 261n {a_null})
 brf emf 0 v = {scale*rf_on} * v(envelope) * sin(2*pi*20e9*time)
 rsource emf rf 50
 rload rf 0 50
@@ -44,20 +45,20 @@ xdet rf det rep wake range cal_en vdd_front 0 detector
 xdiv rep det tap 0 tapdiv
 
 * CONTROLS
-* Decisions start at 40 and 140 ns, with Ref 40 ns and Test 70 ns into each. In each Null the hold
-* opens 25 ns in, the clamps release 35 ns in and the hold tracks again 40 ns in, at the start of
-* Ref. The hold opens again 25 ns into Ref, latch rises 25 ns into Test and falls 5 ns into the
-* next step, and the logic reads cmp at the rising edge that ends Test.
+* Ref starts at 100 and 200 ns. In each Null the hold opens 15 ns before Ref, the clamps release
+* 5 ns before Ref and the hold tracks again at the start of Ref. The hold opens again 25 ns into
+* Ref, latch rises 25 ns into Test and falls 5 ns into the next step, and the logic reads cmp at the
+* rising edge that ends Test.
 .param null_dc=0 hold_dc=0 enable=1 latch_on=1 clock_on=0
 vsupply vdd 0 {vdd}
 vcal cal_en 0 dc {enable*vdd}
-vnull null_drive 0 dc {null_dc*vdd} pwl(0 {vdd} 75n {vdd} 75.1n 0 140n 0 140.1n {vdd} 175n {vdd} 175.1n 0)
+vnull null_drive 0 dc {null_dc*vdd} pwl(0 {vdd} 95n {vdd} 95.1n 0 160n 0 160.1n {vdd} 195n {vdd} 195.1n 0)
 rnull null_drive nulling 500
-vhold hold_drive 0 dc {hold_dc*vdd} pwl(0 0 65n 0 65.1n {vdd} 80n {vdd} 80.1n 0 105n 0 105.1n {vdd}
-+ 140n {vdd} 140.1n 0 165n 0 165.1n {vdd} 180n {vdd} 180.1n 0 205n 0 205.1n {vdd} 240n {vdd} 240.1n 0)
+vhold hold_drive 0 dc {hold_dc*vdd} pwl(0 0 85n 0 85.1n {vdd} 100n {vdd} 100.1n 0 125n 0 125.1n {vdd}
++ 160n {vdd} 160.1n 0 185n 0 185.1n {vdd} 200n {vdd} 200.1n 0 225n 0 225.1n {vdd} 260n {vdd} 260.1n 0)
 rhold hold_drive hold 500
-vlatch latch_drive latch_clock dc 0 pwl(0 0 135n 0 135.1n {latch_on*vdd} 145n {latch_on*vdd} 145.1n 0
-+ 235n 0 235.1n {latch_on*vdd} 245n {latch_on*vdd} 245.1n 0)
+vlatch latch_drive latch_clock dc 0 pwl(0 0 155n 0 155.1n {latch_on*vdd} 165n {latch_on*vdd} 165.1n 0
++ 255n 0 255.1n {latch_on*vdd} 265n {latch_on*vdd} 265.1n 0)
 vclock latch_clock 0 dc 0 pulse(0 {clock_on*vdd} 5n 0.1n 0.1n 4.9n 10n)
 rlatch latch_drive latch 500
 
@@ -71,8 +72,8 @@ xload cmp 0 cparasitic C=5f
 .param cm=0.72 v_held=0 gain_step=0.25m rpin=1e12 rbleed=1e15
 vpin pin 0 dc {cm}
 vpin_det pin_det 0 dc {cm} ac 1
-vpin_held pin_held 0 dc {cm} pwl(0 {cm+v_held} 80n {cm+v_held} 80.1n {cm+v_held+gain_step}
-+ 105n {cm+v_held+gain_step} 105.1n {cm+v_held-gain_step})
+vpin_held pin_held 0 dc {cm} pwl(0 {cm+v_held} 100n {cm+v_held} 100.1n {cm+v_held+gain_step}
++ 125n {cm+v_held+gain_step} 125.1n {cm+v_held-gain_step})
 rpin_det det pin_det {rpin}
 rpin_tap tap pin {rpin}
 rpin_rep rep pin {rpin}
@@ -122,9 +123,9 @@ rusage time
 * between the two decisions, and at ss_hot the 16 dB search's moved by 3 mV. At 1e-4 the 8 dB
 * search's null level holds within 2 mV at tt, so both searches run there, at 1.6 times the CPU.
 *
-* The comparator stores (held - det) when the clamps release 35 ns into Null, with the tap held on
-* rep since 25 ns. The step at its input is therefore (tap - rep) at the end of Ref plus (rep - det)
-* at the latch, less (tap - rep) at 25 ns and (rep - det) at 35 ns in Null. Each is a 1 ns mean,
+* The comparator stores (held - det) when the clamps release 5 ns before Ref, with the tap held on
+* rep since 15 ns before Ref. The step at its input is therefore (tap - rep) at the end of Ref plus
+* (rep - det) at the latch, less (tap - rep) and (rep - det) at those two Null edges. Each is a 1 ns mean,
 * 20 periods of the tone. The two latch edges give the slope from step to the StrongARM's inputs
 * and the step at which those inputs cross.
 foreach search 16 8
@@ -136,24 +137,24 @@ foreach search 16 8
   option reltol=1e-4
   save v(det) v(rep) v(tap) v(cmp) v(vdd) v(latch) i(vsupply) v(xdut.held) v(xdut.sa_h) v(xdut.sa_d)
   + v(xdut.trk) v(xdut.hold_buf) v(xdut.clamp) v(xdut.clamp_b)
-  tran 50p 246n 0 5p
+  tran 50p 266n 0 5p
   let threshold = 0.5 * v(vdd)[0]
   let tap_rep = v(tap) - v(rep)
   let rep_det = v(rep) - v(det)
   let held_det = v(xdut.held) - v(det)
   let latch_input = v(xdut.sa_h) - v(xdut.sa_d)
-  compose starts values 40e-9 140e-9
+  compose refs values 100e-9 200e-9
   let steps = vector(2)
   let inputs = vector(2)
   let decisions = vector(2)
   let index = 0
   while index lt 2
-    let start = starts[index]
-    let t_open = start + 25e-9
-    let t_release = start + 35e-9
-    let t_ref = start + 65e-9
-    let t_latch = start + 95e-9
-    let t_read = start + 100e-9
+    let ref_start = refs[index]
+    let t_open = ref_start - 15e-9
+    let t_release = ref_start - 5e-9
+    let t_ref = ref_start + 25e-9
+    let t_latch = ref_start + 55e-9
+    let t_read = ref_start + 60e-9
     let t_open_from = t_open - 1e-9
     let t_release_from = t_release - 1e-9
     let t_ref_from = t_ref - 1e-9
@@ -182,21 +183,21 @@ foreach search 16 8
 
 * The first decision's cmp must have settled well before the read edge, and the second decision
 * must leave cmp low once latch has fallen.
-  meas tran cmp_settled when v(cmp)=$&threshold cross=1 td=135n
-  meas tran cmp_after find v(cmp) at=246n
-  let read_margin = 1e9 * (140e-9 - cmp_settled)
+  meas tran cmp_settled when v(cmp)=$&threshold cross=1 td=155n
+  meas tran cmp_after find v(cmp) at=266n
+  let read_margin = 1e9 * (160e-9 - cmp_settled)
 
 * Open and released mean past 10% of the swing, closing means the first switch gate 10% into its
 * edge, in the first decision.
   let low_level = 0.1 * v(vdd)[0]
   let high_level = 0.9 * v(vdd)[0]
-  meas tran open_n when v(xdut.trk)=$&low_level fall=1 td=60n
-  meas tran open_p when v(xdut.hold_buf)=$&high_level rise=1 td=60n
-  meas tran release_n when v(xdut.clamp)=$&low_level fall=1 td=70n
-  meas tran release_p when v(xdut.clamp_b)=$&high_level rise=1 td=70n
-  meas tran close_n when v(xdut.trk)=$&low_level rise=1 td=78n
-  meas tran close_p when v(xdut.hold_buf)=$&high_level fall=1 td=78n
-  meas tran supply avg i(vsupply) from=40n to=240n
+  meas tran open_n when v(xdut.trk)=$&low_level fall=1 td=80n
+  meas tran open_p when v(xdut.hold_buf)=$&high_level rise=1 td=80n
+  meas tran release_n when v(xdut.clamp)=$&low_level fall=1 td=90n
+  meas tran release_p when v(xdut.clamp_b)=$&high_level rise=1 td=90n
+  meas tran close_n when v(xdut.trk)=$&low_level rise=1 td=98n
+  meas tran close_p when v(xdut.hold_buf)=$&high_level fall=1 td=98n
+  meas tran supply avg i(vsupply) from=40n to=260n
   let opened = max(open_n, open_p)
   let released = max(release_n, release_p)
   let closing = min(close_n, close_p)
@@ -255,8 +256,8 @@ end
 * larger still by three sigma of mismatch in its own sign. Sigma is 1.5 mV: the kit's model gives
 * 1.38 mV for the stage 1 pair (3.9 mV um per device over 16 um2) and about 0.5 mV for the stage 2
 * pair referred through stage 1, and the detector and divider move (held - det) at the release by
-* about 0.3 mV over mismatch samples. The clamps release 75 ns in, held then steps by 0.25 mV up at
-* 80 ns and down across the stored point at 105 ns, and the slope is read 24.5 ns after each step,
+* about 0.3 mV over mismatch samples. The clamps release 95 ns in, held then steps by 0.25 mV up at
+* 100 ns and down across the stored point at 125 ns, and the slope is read 24.5 ns after each step,
 * five times the band. latch stays low so that no kickback reaches the storage.
 let null16 = $null_input16
 let null8 = $null_input8
@@ -279,12 +280,12 @@ alterparam latch_on=0
 reset
 option method=gear
 save v(xdut.sa_h) v(xdut.sa_d) v(xdut.o1h) v(xdut.o1d)
-tran 0.1n 130n
+tran 0.1n 150n
 let sa_diff = v(xdut.sa_h) - v(xdut.sa_d)
 let stored_diff = v(xdut.o1h) - v(xdut.o1d)
-meas tran gain_up find sa_diff at=104.5n
-meas tran gain_down find sa_diff at=129.5n
-meas tran stored_level find stored_diff at=74.5n
+meas tran gain_up find sa_diff at=124.5n
+meas tran gain_down find sa_diff at=149.5n
+meas tran stored_level find stored_diff at=94.5n
 let preamp_gain = (gain_up - gain_down) / (2 * 0.25e-3)
 set preamp_gain = "$&preamp_gain"
 set stored_level = "$&stored_level"

@@ -4,22 +4,22 @@
 .param dip=0 range_level=0 probe=0
 
 * SUPPLY AND PORT
-vdd vdd 0 pwl(0 {vdd} 115n {vdd} 115.5n {vdd-dip})
+vdd vdd 0 pwl(0 {vdd} 135n {vdd} 135.5n {vdd-dip})
 vrf source 0 dc 0
 rsource source rfout 50
 rload rfout 0 50
 
 * SEQUENCE OF ONE DECISION
-* Wake 0 to 40 ns, Null to 80 ns, Ref to 110 ns, Test to 140 ns. hold rises 25 ns into Null
-* (65 ns), tracks again when Ref starts and holds again 25 ns into Ref (105 ns). nulling falls
-* 35 ns into Null (75 ns) and latch rises 25 ns into Test (135 ns). VDD dips 3 mV 5 ns into
-* Test and stays low across the latch.
+* Wake 0 to 40 ns, the search's first Null of six clocks to 100 ns, Ref to 130 ns, Test to 160 ns.
+* hold rises 15 ns before Ref (85 ns), tracks again when Ref starts and holds again 25 ns into Ref
+* (125 ns). nulling falls 5 ns before Ref (95 ns) and latch rises 25 ns into Test (155 ns). VDD
+* dips 3 mV 5 ns into Test and stays low across the latch.
 vcal cal_src 0 dc {vdd}
 vrange range_src 0 dc {range_level}
 vwake wake_src 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
-vnull nulling_src 0 pwl(0 {vdd} 75n {vdd} 75.1n 0)
-vhold hold_src 0 pwl(0 0 65n 0 65.1n {vdd} 80n {vdd} 80.1n 0 105n 0 105.1n {vdd})
-vlatch latch_src 0 pwl(0 0 135n 0 135.1n {vdd})
+vnull nulling_src 0 pwl(0 {vdd} 95n {vdd} 95.1n 0)
+vhold hold_src 0 pwl(0 0 85n 0 85.1n {vdd} 100n {vdd} 100.1n 0 125n 0 125.1n {vdd})
+vlatch latch_src 0 pwl(0 0 155n 0 155.1n {vdd})
 rcal cal_src cal_en 500
 rrange range_src range 500
 rwake wake_src wake 500
@@ -31,7 +31,7 @@ rlatch latch_src latch 500
 * In the gain run, 1 uA drawn from det at the start of Test steps the comparator's input by
 * about 0.5 mV at the operating point of the dip. The shift at the StrongARM's inputs is
 * divided by the gain so found, so the preamplifier's own supply sensitivity counts.
-iprobe det 0 pwl(0 0 110n 0 110.1n {probe})
+iprobe det 0 pwl(0 0 130n 0 130.1n {probe})
 
 * DEVICES UNDER TEST
 xdet rfout det rep wake range cal_en vdd 0 detector
@@ -49,37 +49,37 @@ alterparam dip = 0
 alterparam probe = 0
 reset
 save v(xcmp.sa_h) v(xcmp.sa_d) v(xcmp.held) v(det)
-tran 20p 136n
+tran 20p 156n
 rusage time
 let strongarm = v(xcmp.sa_h) - v(xcmp.sa_d)
 let input = v(xcmp.held) - v(det)
-meas tran sa_quiet8 find strongarm at=135n
+meas tran sa_quiet8 find strongarm at=155n
 set sa_quiet8 = "$&sa_quiet8"
-meas tran in_quiet8 find input at=135n
+meas tran in_quiet8 find input at=155n
 set in_quiet8 = "$&in_quiet8"
 
 alterparam dip = 3m
 reset
 save v(xcmp.sa_h) v(xcmp.sa_d) v(xcmp.held) v(det) v(vdd)
-tran 20p 136n
+tran 20p 156n
 rusage time
 let strongarm = v(xcmp.sa_h) - v(xcmp.sa_d)
-meas tran sa_dip8 find strongarm at=135n
+meas tran sa_dip8 find strongarm at=155n
 set sa_dip8 = "$&sa_dip8"
-meas tran vdd_dip8 find v(vdd) at=135n
+meas tran vdd_dip8 find v(vdd) at=155n
 set vdd_dip8 = "$&vdd_dip8"
 
 alterparam dip = 0
 alterparam probe = 1u
 reset
 save v(xcmp.sa_h) v(xcmp.sa_d) v(xcmp.held) v(det)
-tran 20p 136n
+tran 20p 156n
 rusage time
 let strongarm = v(xcmp.sa_h) - v(xcmp.sa_d)
 let input = v(xcmp.held) - v(det)
-meas tran sa_probe8 find strongarm at=135n
+meas tran sa_probe8 find strongarm at=155n
 set sa_probe8 = "$&sa_probe8"
-meas tran in_probe8 find input at=135n
+meas tran in_probe8 find input at=155n
 set in_probe8 = "$&in_probe8"
 
 * 16 DB SEARCH
@@ -88,37 +88,37 @@ alterparam dip = 0
 alterparam probe = 0
 reset
 save v(xcmp.sa_h) v(xcmp.sa_d) v(xcmp.held) v(det)
-tran 20p 136n
+tran 20p 156n
 rusage time
 let strongarm = v(xcmp.sa_h) - v(xcmp.sa_d)
 let input = v(xcmp.held) - v(det)
-meas tran sa_quiet16 find strongarm at=135n
+meas tran sa_quiet16 find strongarm at=155n
 set sa_quiet16 = "$&sa_quiet16"
-meas tran in_quiet16 find input at=135n
+meas tran in_quiet16 find input at=155n
 set in_quiet16 = "$&in_quiet16"
 
 alterparam dip = 3m
 reset
 save v(xcmp.sa_h) v(xcmp.sa_d) v(xcmp.held) v(det) v(vdd)
-tran 20p 136n
+tran 20p 156n
 rusage time
 let strongarm = v(xcmp.sa_h) - v(xcmp.sa_d)
-meas tran sa_dip16 find strongarm at=135n
+meas tran sa_dip16 find strongarm at=155n
 set sa_dip16 = "$&sa_dip16"
-meas tran vdd_dip16 find v(vdd) at=135n
+meas tran vdd_dip16 find v(vdd) at=155n
 set vdd_dip16 = "$&vdd_dip16"
 
 alterparam dip = 0
 alterparam probe = 1u
 reset
 save v(xcmp.sa_h) v(xcmp.sa_d) v(xcmp.held) v(det)
-tran 20p 136n
+tran 20p 156n
 rusage time
 let strongarm = v(xcmp.sa_h) - v(xcmp.sa_d)
 let input = v(xcmp.held) - v(det)
-meas tran sa_probe16 find strongarm at=135n
+meas tran sa_probe16 find strongarm at=155n
 set sa_probe16 = "$&sa_probe16"
-meas tran in_probe16 find input at=135n
+meas tran in_probe16 find input at=155n
 set in_probe16 = "$&in_probe16"
 
 * FIGURES

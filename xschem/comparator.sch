@@ -165,20 +165,20 @@ C {lab_pin.sym} 1020 1430 0 0 {name=l94 lab=s1}
 C {lab_pin.sym} 980 1400 0 0 {name=l95 lab=det}
 C {lab_pin.sym} 1020 1400 0 0 {name=l96 lab=VSS}
 T {matched half} 1040 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 1400 0 0 {name=R1h w=1u l=36u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 1400 0 0 {name=R1h w=1u l=16u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1370 0 0 {name=l97 lab=VDD}
 C {lab_pin.sym} 1400 1430 0 0 {name=l98 lab=o1h}
-T {about 0.37 V drop, leaves the input pair in saturation with det at 0.9 V at ss_cold} 1440 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 1400 0 0 {name=R1d w=1u l=36u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {about 0.42 V drop at 100 uA a side, leaves the input pair in saturation with det at 0.9 V at ss_cold} 1440 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 1400 0 0 {name=R1d w=1u l=16u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1370 0 0 {name=l99 lab=VDD}
 C {lab_pin.sym} 1800 1430 0 0 {name=l100 lab=o1d}
 T {matched load} 1840 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1400 0 0 {name=M1t l=1u w=27u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1400 0 0 {name=M1t l=1u w=68u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 1370 0 0 {name=l101 lab=s1}
 C {lab_pin.sym} 2220 1430 0 0 {name=l102 lab=VSS}
 C {lab_pin.sym} 2180 1400 0 0 {name=l103 lab=nbias}
 C {lab_pin.sym} 2220 1400 0 0 {name=l104 lab=VSS}
-T {tail near 80 uA at typical, long for output resistance} 2240 1340 0 0 0.2 0.2 {}
+T {tail near 200 uA at typical, since the gm of stage 1 and the storage pole set the noise stored at the release, long for output resistance} 2240 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2600 1400 0 0 {name=Cnh model=cap_cmim w=4.6u l=4.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 1370 0 0 {name=l105 lab=held}
 C {lab_pin.sym} 2600 1430 0 0 {name=l106 lab=o1d}
@@ -199,11 +199,11 @@ C {sg13g2_pr/cap_cpara.sym} 1000 1700 0 0 {name=Cwo1d model=cparasitic C=3f spic
 C {lab_pin.sym} 1000 1670 0 0 {name=l113 lab=o1d}
 C {lab_pin.sym} 1000 1730 0 0 {name=l114 lab=VSS}
 T {wire estimate} 1040 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 1700 0 0 {name=Cs1h model=cap_cmim w=9.2u l=9.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 1700 0 0 {name=Cs1h model=cap_cmim w=15.7u l=15.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1670 0 0 {name=l115 lab=o1h}
 C {lab_pin.sym} 1400 1730 0 0 {name=l116 lab=store_h}
-T {with stage 1 a storage pole near 1.8 ns at ss_hot, so the pedestal settles to 0.7% in 10 ns} 1440 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 1700 0 0 {name=Cs1d model=cap_cmim w=9.2u l=9.2u m=1 spiceprefix=X}
+T {with the low load a storage pole near 1.5 ns, so the pedestal settles to 0.2% in the 10 ns before the release} 1440 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 1700 0 0 {name=Cs1d model=cap_cmim w=15.7u l=15.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 1670 0 0 {name=l117 lab=o1d}
 C {lab_pin.sym} 1800 1730 0 0 {name=l118 lab=store_d}
 T {matched storage capacitor} 1840 1640 0 0 0.2 0.2 {}
