@@ -126,9 +126,10 @@ proc cpureport::count_cell {bodies cell} {
     return [list $transistors $resistors]
 }
 
-# Cores and processor of this machine, for the CPU figures
+# Cores and processor of this machine, for the CPU figures. A run under signoff may see
+# one core through its affinity, so the count is of every core the machine has.
 proc cpureport::machine {} {
-    set cores [string trim [exec nproc]]
+    set cores [string trim [exec nproc --all]]
     set processor unknown
     if {![catch {open /proc/cpuinfo r} handle]} {
         regexp -line {^model name\s*:\s*(.+)$} [read $handle] -> processor
