@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by working concrete cases through it
 by hand. A second reading of the plan added four cases, each of which we ran as the
-shortest simulation that shows it. The table keeps every case that held against the
+shortest simulation that shows it. Readings of the first whole circuit and of the
+closed loop added findings 10 to 35, and the rows after them are our own. The table keeps every case that held against the
 plan, its severity, what we changed and the run that now covers it. Where that run
 is not built yet, the row says so and the part stands in ``signoff/pending``.
 
@@ -206,8 +207,8 @@ review. The rows after finding 24 are our own, found while closing the loop at t
        another.
      - moderate
      - Every edge of hold, clamps and latch comes from a clock edge through the
-       logic. The clamps are released by the hold's fall through a latch set by
-       ``nulling``, and delay stages close the hold switch after them.
+       logic. Since finding 26 the hold, the clamps and the latch each change on
+       edges of their own, with no delay stages in the comparator.
      - ``comparator_resolution`` at every corner, and the edge-order checks of
        ``tests/logic/tb_prephase_cal.sv``.
    * - 17. The long transients ran at reltol 2e-3.
@@ -260,6 +261,93 @@ review. The rows after finding 24 are our own, found while closing the loop at t
        be within 5 uV of 0 V at the latch.
      - ``tests/logic/tb_prephase_cal.sv`` (edge spacing), ``line_kick`` and its
        ``line_offset_uv``.
+   * - 25. The 8 dB search's held gate followed VDD about twelve times harder
+       than the replica's gate: its Wake switch and dummy were half the main
+       gate's while the gate is a twentieth of it. A 3 mV dip moved the
+       comparator's input by 600 to 837 uV with range high.
+     - serious
+     - The switches on gate_b are scaled to that gate's capacitance as M11 is to
+       rgate (M6B and M6BS 0.3 um, M7B 0.15 um, the parking switches 0.15 um).
+       The supply bench and the comparator bench run both searches.
+     - ``supply_dip`` in both searches at every corner, ``comparator_resolution``
+       in both searches, ``calibrate``.
+   * - 26. The clamps' release and the hold's re-tracking shared one clock edge,
+       ordered by nine inverters in the comparator.
+     - moderate
+     - The hold opens at the falling edge 1.5 clocks before Ref, ``nulling`` falls
+       at the falling edge half a clock before Ref and the hold tracks again at
+       the rising edge that starts Ref. The delay chain is gone.
+     - ``tests/logic/tb_prephase_cal.sv`` (order and spacing of every hold,
+       nulling and latch edge in modes 0 and 1, no two ordered controls on one
+       edge), ``comparator_resolution``.
+   * - 27. A preamplifier gain of about 24 left the StrongARM's offset at about
+       140 uV sigma at the input, so one sample in five failing was expected.
+     - serious
+     - Stage 1 alone carries the null input and stores it at its output. Stages 2
+       and 3 follow the first storage pair, and a second clamped pair at the
+       StrongARM stores their offsets. The bench reads the StrongARM's offset
+       from both ramp directions and adds it with its sign.
+     - ``comparator_resolution_mismatch``, and the bench's ``preamp_gain``.
+   * - 28. The decision-noise figure did not describe the circuit as built.
+     - moderate
+     - The detector bench counts (held - rep) and (rep - det) each as one node read
+       twice, 40 and 60 ns apart, through its own band, and divides by E at each
+       search's own Ref level at the corner, found from the chain's loss in the
+       Ref state.
+     - ``detector`` bench's ``decision_noise16_pct`` and ``decision_noise8_pct``.
+   * - 29. The first decision after each Wake carried the front end's recovery
+       (about 110 to 160 uV at the comparator's input).
+     - moderate
+     - The detector bench prints the first decision's offset against the later
+       two. At four clocks it was 108 to 156 uV, at five 44 to 52 uV at ss_hot
+       and ss_cold, so the first Null of each search lasts six clocks.
+     - ``detector`` bench's ``first_offset16_uv`` and ``first_offset8_uv``,
+       ``trim16``, ``calibrate``.
+   * - 30. Devices without function set half of CI's time.
+     - moderate
+     - The SR latch and the hold's delay chain are gone and the divider has 18
+       units. See finding 35 for what that bought.
+     - The CPU report that CI prints, with the device count.
+   * - 31. A gain of 50 ahead of the storage capacitors leaves its linear range.
+     - serious
+     - Storage after stage 1, whose gain is a few, and the rest of the gain after
+       it. The gain is read as the slope at the stored operating point with the
+       largest null input, systematic plus three sigma.
+     - The comparator bench's ``preamp_gain`` at every corner,
+       ``comparator_resolution``.
+   * - 32. The SR latch's input inverters loaded the StrongARM's outputs alike,
+       and a cmp driver on one output alone would not.
+     - serious
+     - One inverter on each StrongARM output, the unused one with the same load
+       as cmp. The benches read cmp at the edge where the logic reads it, and
+       supply_dip is read at the StrongARM's inputs.
+     - ``comparator_resolution``, ``supply_dip``.
+   * - 33. Decision noise stayed over its limit at ss_hot, because rep's noise
+       was independent in all four samples.
+     - moderate
+     - Not fixed. A filtered drive for rep's follower, 200 kOhm into 1.5 pF to VDD
+       bypassed in Wake, broke the supply row: det follows only 61 to 77% of a
+       VDD step within 20 ns, while the filtered node followed it fully (a 3 mV
+       dip moved rep by 2739 uV against det's 1893 uV at tt). The held tap's
+       band stays under 3.7 ns. The budget stands in ``signoff/pending``.
+     - ``detector`` bench's decision noise, ``divider`` bench's
+       ``held_band_ns``.
+   * - 34. With the switches scaled, M3B's own gate-drain overlap, a fifth of its
+       gate, still coupled 222 to 268 uV of a 3 mV dip.
+     - serious
+     - gate_b is about doubled, to 0.4 pF, by an 82 fF cap to VSS and a 185 fF
+       coupling cap, so the overlap is a tenth of it and its RF swing stays about
+       5 dB under the main gate's. The held pMOS bias cap C5 grew to 0.65 pF and
+       the cascode feeds M41 and M42 to 10/2 um, so casc no longer moves with
+       VDD. A longer cascode left saturation, and a stacked one had no headroom.
+     - ``supply_dip`` at range high at every corner, ``sparam`` for the port load.
+   * - 35. The named CPU levers were worth a tenth of each step, not the half that
+       is missing.
+     - moderate
+     - Third attempt at the CPU budget: the whole circuit went from 218 to
+       189 transistors and from 154 to 118 rppd. What is left stands in
+       ``signoff/pending`` as ``cpu-budget``.
+     - The CPU report that CI prints, and ``make slice``.
    * - The held detector gate carries milliamperes of 20 GHz displacement current,
        and the Newton residual that reltol allows can be pumped into it as charge.
        Driven from a behavioural source, the detector's envelope moved 19 mV in

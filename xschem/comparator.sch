@@ -27,26 +27,26 @@ C {lab_pin.sym} 620 530 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 580 500 0 0 {name=l7 lab=cal_en}
 C {lab_pin.sym} 620 500 0 0 {name=l8 lab=VSS}
 T {half the pMOS width for even edges} 640 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 500 0 0 {name=MPhead l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 500 0 0 {name=MPhead l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 530 0 0 {name=l9 lab=bias_top}
 C {lab_pin.sym} 1020 470 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 980 500 0 0 {name=l11 lab=cal_b}
 C {lab_pin.sym} 1020 500 0 0 {name=l12 lab=VDD}
-T {header, opens the bias path when cal_en is low} 1040 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 500 0 0 {name=Rbias_top w=0.5u l=310u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {header, opens the bias path when cal_en is low, wide so it drops little of the larger bias current} 1040 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 500 0 0 {name=Rbias_top w=0.5u l=52u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 470 0 0 {name=l13 lab=bias_top}
 C {lab_pin.sym} 1400 530 0 0 {name=l14 lab=vcm}
 T {upper part of the bias resistor, its tap is vcm near 0.6 of VDD} 1440 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 500 0 0 {name=Rbias_bot w=0.5u l=250u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 500 0 0 {name=Rbias_bot w=0.5u l=42u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 470 0 0 {name=l15 lab=vcm}
 C {lab_pin.sym} 1800 530 0 0 {name=l16 lab=nbias}
-T {lower part, about 3 uA into the mirror at typical} 1840 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 500 0 0 {name=MNbias l=1u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {lower part, about 16 uA into the mirror at typical. The tails' gates are about 1.2 pF, and the earlier 3 uA took over 150 ns after cal_en to charge them, which drifted the held tap through the first decisions} 1840 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 500 0 0 {name=MNbias l=1u w=8.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 470 0 0 {name=l17 lab=nbias}
 C {lab_pin.sym} 2220 530 0 0 {name=l18 lab=VSS}
 C {lab_pin.sym} 2180 500 0 0 {name=l19 lab=nbias}
 C {lab_pin.sym} 2220 500 0 0 {name=l20 lab=VSS}
-T {long mirror diode, narrow so the reference branch stays small} 2240 440 0 0 0.2 0.2 {}
+T {long mirror diode, at the tails' current density} 2240 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 500 0 0 {name=MNoff l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 470 0 0 {name=l21 lab=nbias}
 C {lab_pin.sym} 2620 530 0 0 {name=l22 lab=VSS}

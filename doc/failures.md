@@ -108,3 +108,23 @@ These came up on the amended calibration path (port returns, buffered detector, 
 - **Decoupling the cascode bias did not speed det.** With the pass gates, det and the tap settle in 13 ns at tt, against 12 ns with M4's gate on casc directly. 96 fF from casc to VSS gave 13 ns, the same on each steered cascode gate 14 ns, and pass gates of 6 um instead of 2 um 13 ns (detector bench, tt, second attempt's cell). The 2 um pass gates stay.
 - **A coarser time step did not keep a decision within a tenth of half a trim step (CPU budget).** CI's run E took 33 to 38 CPU minutes for each trim16 run and 61 for calibrate, against 20 and 45. A 5 ps cap takes about two thirds of the CPU of 2.5 ps, but the first decision of calibrate at tt (one decision, scratch runs on this commit's circuit) read -4442.6 uV at reltol 2e-3 against -4943.7 uV at 2.5 ps and 1e-4, and at 5 ps it kept moving with the tolerance (-4546.7 at 5e-4, -4907.4 at 1e-4, -5065.2 at 5e-5, -5162.6 uV at 1e-5), while at 2.5 ps it read -4937.6, -4943.7 and -4977.7 uV at 2e-3, 1e-4 and 1e-5. 4 ps read -4741.1 uV at 2e-3 and 6.25 ps -3899.1 uV. The cap stays at 2.5 ps. A 10 ns slice of the whole circuit at 2.5 ps and 2e-3 took 49.0 s with the comparator, 24.5 s without it, 21.9 s without the divider as well and 19.4 s for the chain alone: the comparator's 112 transistors are half the cost of each step, and its delay stages are about a quarter of those transistors. In run G, alone on the machine, a trim16 run took 23 to 27 CPU minutes and calibrate 43, 285 core-minutes in all. Not fixed; the cpu-budget row stands in `signoff/pending`.
 - **The CPU budget was still missed after the comparator and driver cuts (second attempt).** The load of the device models is 85% of each step (a 4 ns slice at tt: 12.2 s of 14.7 s), so the cost follows the transistor count, and ngspice's KLU solver took that slice in 14.7 s against 15.1 s and warned of a singular matrix at two nodes, so the default solver stays. Three cuts were made. The comparator's clamp latch and its six-stage nulling delay went into the logic, which now drops `nulling` at the edge where the hold closes (28 transistors). Each trim bit of a Pi arm is driven by one inverter from an active-low arm code where swdrv's two stages served one used output (24 transistors). Ref lasts three clocks, the shorter of the architecture's two lengths, reset 10 ns and the transient stops half a clock after BUSY falls, so a trim16 run covers 360 ns of circuit against 415 and calibrate 700 against 785. The whole circuit has 218 transistors against 270, and the same slice took 22.4 s against 26.4 s for the old circuit side by side (scratch decks, tt). The slice's time also varies from hour to hour: the old circuit took 15.1 s beside one other ngspice run and 22.5 to 26.4 s beside six to eight, and the new one 14.4 s beside two other runs later in the day. In run I a trim16 run took 24.0 to 26.3 CPU minutes and calibrate 49.1, 307 core-minutes in all, against 285 and 360 in runs G and H for the old circuit, and `.ci/run` took 56 minutes. Beside one other run, trim16 at tt took 16.2 minutes, within its 20, but in a `.ci/run` pinned to two cores (run J, stopped during its trim16 runs) it took 24.5 minutes with only two benches at a time, so the machine's speed, not CI's own load, moves the figure most. Not fixed; the cpu-budget row stands in `signoff/pending`.
+
+## Calibration path repaired for the 8 dB gate, the gain and the edges
+
+These came up while the 8 dB search's held gate, the comparator's gain, the control edges and the divider were reworked. Figures are from the named benches at the named corners on the schematic.
+
+- **Scaling the 8 dB gate's switches alone left the supply row at about 227 uV (range high, tt).** The switches on gate_b were cut to the main gate's size per pF, which took the supply shift from 666 uV to about 227 uV. What was left was M3B's own gate-drain overlap, a fifth of its gate, with mid_b moving because casc followed VDD. gate_b was about doubled by a cap to VSS and a larger coupling cap, and C5 and the cascode feeds were enlarged so that casc holds its level. Range high now reads 5.5 uV at tt.
+- **A longer cascode on the 8 dB path made the supply shift worse.** M4B at L = 0.5 to 2 um lifted mid_b to about 0.22 V with load at 0.33 V, out of M4B's saturation. A stacked cascode has no headroom at 1.08 V.
+- **A filtered drive for rep's follower broke the supply row (not built).** 200 kOhm of rppd into 1.5 pF to VDD, bypassed by a 1 um switch in Wake, gave rep's follower a time constant near 300 ns. A 3 mV dip then moved rep by -2739 uV and det by -1893 uV at tt, about 650 uV at the comparator's input, because det follows only 61 to 77% of a VDD step within 20 ns (ff_cold to ss_cold) while the filtered node followed it fully. A cap split between VDD and VSS matched one corner only. rep stays unfiltered, and the decision-noise budget stands in `signoff/pending`.
+- **The first 18-unit divider was too slow at ss_hot.** Units of 4.5 by 14 um (3.8 kOhm from rep to det) gave a held band of 3.89 ns at ss_hot against 3.7 ns. The follower and the hold switch set most of that band, so the divider's own resistance had to fall. Units of 5.2 by 12.2 um (2.9 kOhm) give 3.46 ns. At 2.1 kOhm the band was 3.05 ns but the followers' output resistance cost 18% of E.
+- **The detector bench's Ref-state run found neither the chain nor the kit's models.** The run folder's cells.spice holds only the calibration blocks, and an ngspice run started from the post script loads no compact models. The post now takes the chain's cells from build/xschem and loads the kit's OSDI models itself.
+- **The first decision after Wake carried the front end's recovery.** With a Null of four clocks the first decision's offset against the later two was 108 to 156 uV over the corners (detector bench). Five clocks left 44 to 52 uV at ss_hot and ss_cold, against 41 uV. The first Null of each search lasts six clocks, which leaves 11 to 12 uV at ss_hot.
+- **Storage after stage 2 collapsed the gain at ff_cold.** The -14 mV largest null input compressed stage 2 and the 2 ns pole capped its load, which left a gain of 43. The first storage pair moved to stage 1's output, with stages 2 and 3 after it and a second pair at the StrongARM.
+- **The hold switch's pedestal followed the tap level.** With two inverters driving it, the pedestal moved 8 uV per mV of tap, about 300 uV of trip at tt. The nMOS switch and its dummies are three times wider, and the pedestal moves 1.6 uV per mV.
+- **Stage 1's gate-drain charge moved the held node.** Without neutralisation the held node followed det by 4.8%, worth about 240 uV of trip. Crossed caps from held to o1d and from det to o1h cancel it.
+- **At reltol 1e-3 the 8 dB device's held gate walked 7.5 mV in 100 ns in the comparator bench.** That moved the 8 dB search's null level by about 100 mV between the bench's two decisions. The bench runs both searches at 1e-4.
+- **cmp pulsed high in every evaluation.** Both StrongARM outputs fall before one recovers, so the offset ramp, which read cmp at its first rise, gave wrong offsets. The bench reads cmp 4.4 ns after each latch edge.
+- **A load on cmp alone gave about 2 mV of latch offset.** The inverter on the other StrongARM output now carries the same 5 fF.
+- **The honest noise estimate missed comparator_noise.** The release sample goes through the band of stage 1 with the clamps on, under 2 ns so that the pedestal settles, and not through the band after the release. Read so, the comparator gave 103.2 uV at tt and 121.8 uV at ss_hot. Stage 1 now runs at about 2.5 times the current with a 4.2 kOhm load and 0.37 pF storage caps, which keeps the pole near 1.5 ns and gives 85.0 uV at tt and 99.0 uV at ss_hot.
+- **The StrongARM's kickback decided inside a dead zone (mismatch samples).** The StrongARM's inputs sat on 40 fF storage caps, less than the input devices' own gate capacitance, so the latch edge kicked the inputs' common mode down by about 0.35 V and their difference by up to 70 mV. In tt sample 3 a -33 mV input at the StrongARM (about -350 uV at the comparator's input) flipped to +36 mV within 0.2 ns and decided 1, and two or three of five mismatch samples disagreed with their own trip points. Crossed neutralising caps of 7 to 12 fF from each input to the other side's drain did not help, since the kick is common mode turned differential by the samples' asymmetry.
+- **Larger storage caps at the StrongARM made the dead zone worse.** With 0.29 pF storage caps and stage 3 at 15 kOhm and 80 uA, so that its pole stayed near 5 ns, the nominal tt run's 8 dB search disagreed with its own trip point, and four of five samples did (comparator bench, tt). The 40 fF caps stay, and comparator_resolution_mismatch stands in `signoff/pending`.
