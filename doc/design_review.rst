@@ -348,6 +348,16 @@ review. The rows after finding 24 are our own, found while closing the loop at t
        189 transistors and from 154 to 118 rppd. What is left stands in
        ``signoff/pending`` as ``cpu-budget``.
      - The CPU report that CI prints, and ``make slice``.
+   * - The comparator's bias branch ran at about 3 uA into about 1.2 pF of tail
+       gates, so after cal_en rose its tails were still settling at the first
+       latch and the held tap drifted about 2 mV between the hold's opening and
+       the latch. Every trim16 run's first decision came out 0 and the full
+       calibration ended two codes low in both searches (run L).
+     - serious
+     - The bias branch carries about 13 uA through a diode 4.5 times wider, so the
+       tails settle within the first Wake. The comparator bench still holds cal_en
+       high from its operating point and cannot show this case.
+     - ``trim16`` and ``calibrate``, which raise cal_en at the start of Wake.
    * - The held detector gate carries milliamperes of 20 GHz displacement current,
        and the Newton residual that reltol allows can be pumped into it as charge.
        Driven from a behavioural source, the detector's envelope moved 19 mV in

@@ -40,8 +40,8 @@ T {upper part of the bias resistor, its tap is vcm near 0.6 of VDD} 1440 440 0 0
 C {sg13g2_pr/rppd.sym} 1800 500 0 0 {name=Rbias_bot w=0.5u l=42u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 470 0 0 {name=l15 lab=vcm}
 C {lab_pin.sym} 1800 530 0 0 {name=l16 lab=nbias}
-T {lower part, about 16 uA into the mirror at typical. The tails' gates are about 1.2 pF, and the earlier 3 uA took over 150 ns after cal_en to charge them, which drifted the held tap through the first decisions} 1840 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 500 0 0 {name=MNbias l=1u w=8.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {lower part, about 13 uA into the mirror at typical. The tails' gates are about 1.2 pF, and the earlier 3 uA took over 150 ns after cal_en to charge them, which drifted the held tap through the first decisions} 1840 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 500 0 0 {name=MNbias l=1u w=6.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 470 0 0 {name=l17 lab=nbias}
 C {lab_pin.sym} 2220 530 0 0 {name=l18 lab=VSS}
 C {lab_pin.sym} 2180 500 0 0 {name=l19 lab=nbias}
