@@ -178,7 +178,7 @@ C {lab_pin.sym} 2220 1370 0 0 {name=l101 lab=s1}
 C {lab_pin.sym} 2220 1430 0 0 {name=l102 lab=VSS}
 C {lab_pin.sym} 2180 1400 0 0 {name=l103 lab=nbias}
 C {lab_pin.sym} 2220 1400 0 0 {name=l104 lab=VSS}
-T {tail near 200 uA at typical, since the gm of stage 1 and the storage pole set the noise stored at the release, long for output resistance} 2240 1340 0 0 0.2 0.2 {}
+T {tail near 150 uA at typical, since the gm of stage 1 and the storage pole set the noise stored at the release, long for output resistance} 2240 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2600 1400 0 0 {name=Cnh model=cap_cmim w=4.6u l=4.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 1370 0 0 {name=l105 lab=held}
 C {lab_pin.sym} 2600 1430 0 0 {name=l106 lab=o1d}

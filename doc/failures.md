@@ -125,7 +125,7 @@ These came up while the 8 dB search's held gate, the comparator's gain, the cont
 - **At reltol 1e-3 the 8 dB device's held gate walked 7.5 mV in 100 ns in the comparator bench.** That moved the 8 dB search's null level by about 100 mV between the bench's two decisions. The bench runs both searches at 1e-4.
 - **cmp pulsed high in every evaluation.** Both StrongARM outputs fall before one recovers, so the offset ramp, which read cmp at its first rise, gave wrong offsets. The bench reads cmp 4.4 ns after each latch edge.
 - **A load on cmp alone gave about 2 mV of latch offset.** The inverter on the other StrongARM output now carries the same 5 fF.
-- **The honest noise estimate missed comparator_noise.** The release sample goes through the band of stage 1 with the clamps on, under 2 ns so that the pedestal settles, and not through the band after the release. Read so, the comparator gave 103.2 uV at tt and 121.8 uV at ss_hot. Stage 1 now runs at about 2.5 times the current with a 4.2 kOhm load and 0.37 pF storage caps, which keeps the pole near 1.5 ns and gives 85.0 uV at tt and 99.0 uV at ss_hot.
+- **The honest noise estimate missed comparator_noise.** The release sample goes through the band of stage 1 with the clamps on, under 2 ns so that the pedestal settles, and not through the band after the release. Read so, the comparator gave 103.2 uV at tt and 121.8 uV at ss_hot. Stage 1 now runs at about twice the current with a 4.2 kOhm load and 0.37 pF storage caps, which keeps the pole near 1.5 ns and gives 85.2 uV at tt and 99.8 uV at ss_hot (run N).
 - **The StrongARM's kickback decided inside a dead zone (mismatch samples).** The StrongARM's inputs sat on 40 fF storage caps, less than the input devices' own gate capacitance, so the latch edge kicked the inputs' common mode down by about 0.35 V and their difference by up to 70 mV. In tt sample 3 a -33 mV input at the StrongARM (about -350 uV at the comparator's input) flipped to +36 mV within 0.2 ns and decided 1, and two or three of five mismatch samples disagreed with their own trip points. Crossed neutralising caps of 7 to 12 fF from each input to the other side's drain did not help, since the kick is common mode turned differential by the samples' asymmetry.
 - **Larger storage caps at the StrongARM made the dead zone worse.** With 0.29 pF storage caps and stage 3 at 15 kOhm and 80 uA, so that its pole stayed near 5 ns, the nominal tt run's 8 dB search disagreed with its own trip point, and four of five samples did (comparator bench, tt). The 40 fF caps stay, and comparator_resolution_mismatch stands in `signoff/pending`.
 - **The comparator's bias drifted through the first decisions of every search (cause of the trim16 and calibration failures of run L).** The bias branch ran at about 3 uA into tail gates of about 1.2 pF, so after cal_en rose nbias was still climbing at 170 ns (0.26 V at the first hold opening, 0.34 V at the first latch), vcm from 0.38 to 0.68 V and stage 1's outputs fell by 0.24 V. Through the input device's gate-source capacitance the held tap then fell about 90 uV/ns while held, about 2 mV between the hold's opening at the end of Ref and the latch, so every first decision came out 0 (a single decision of trim16 at tt with its waveforms saved read the same at reltol 2e-3 and 1e-4). The comparator bench never saw it, because it holds cal_en high from the operating point. The bias branch now carries about 13 uA through a diode 4.5 times wider, which keeps the tails' current and charges them within the first Wake. A first pass with the diode six times wider left the tails at three quarters of their current, and comparator_noise rose to 108.2 uV at ss_hot with a gain of 39.

@@ -13,6 +13,8 @@ The results table of the README gives the figures of the present circuit. This p
 | I | `.ci/run` on a clean clone, empty HOME | 411a653 | clamps released by the logic's nulling edge, one inverter per trim bit, Ref of three clocks, 218 transistors and 154 rppd |
 | J | `.ci/run` of 46373c1 pinned to two cores, stopped during trim16 | 46373c1 | as run I |
 | K | `.ci/run` on a clean clone, empty HOME | 5ec4e92 | as run I (the noise deck's code rewritten to the same deck) |
+| L | `.ci/run` on a clean clone, empty HOME, 8 cores (AMD EPYC) | 621fb1f | the 8 dB gate's couplings scaled, comparator with stored stage 1 and a second storage pair, amended edges, first Null of six clocks, 18-unit divider; comparator bias of about 3 uA |
+| M | the same | c407c45 | comparator bias at about 16 uA through an 8.4 um diode |
 
 ## Figures of run I
 
@@ -54,3 +56,7 @@ The same work took up to half as much CPU again from one run to the next, and no
 | K | 339.5 | 26.0 to 29.0 min | 53.2 min | 3476 s | about 62 min |
 
 Runs G and H had 270 transistors in the whole circuit and ran 415 ns a trim16 run, against 218 transistors and 360 ns from run I on. trim16 at tt on commit 411a653 took 16.2 minutes beside one other ngspice run, 25.9 minutes in run I and 24.5 minutes in run J, pinned to two cores. The review of the closed loop ran `.ci/run` on a clean clone of commit 1d2102f (the circuit of run I) on another 8-core machine, with the same figures, in 114 core-minutes and 19.5 minutes.
+
+## Runs L and M
+
+Run L gave SIGNOFF FAIL. Every trim16 run's first decision came out 0 (1.224 dB at ss_hot), calibrate ended on codes 1 and 1 (0.904 dB), and comparator_resolution read 959.6 uV in the 8 dB search at ss_cold. The comparator's bias was still settling at the first latch after cal_en rose (`doc/failures.md`). It took 180.5 core-minutes and 25.1 minutes of `.ci/run`. Run M, with the bias branch faster, met trim16 at every corner and sample (0.023 to 0.398 dB) and calibration (0.235 dB), but its tails ran at three quarters of their current and comparator_noise read 108.2 uV at ss_hot. The diode was narrowed to 6.3 um for run N, which the README reports.
