@@ -59,4 +59,4 @@ Runs G and H had 270 transistors in the whole circuit and ran 415 ns a trim16 ru
 
 ## Runs L and M
 
-Run L gave SIGNOFF FAIL. Every trim16 run's first decision came out 0 (1.224 dB at ss_hot), calibrate ended on codes 1 and 1 (0.904 dB), and comparator_resolution read 959.6 uV in the 8 dB search at ss_cold. The comparator's bias was still settling at the first latch after cal_en rose (`doc/failures.md`). It took 180.5 core-minutes and 25.1 minutes of `.ci/run`. Run M, with the bias branch faster, met trim16 at every corner and sample (0.023 to 0.398 dB) and calibration (0.235 dB), but its tails ran at three quarters of their current and comparator_noise read 108.2 uV at ss_hot. The diode was narrowed to 6.3 um for run N, which the README reports.
+Run L gave SIGNOFF FAIL. Every trim16 run's first decision came out 0 (1.224 dB at ss_hot), calibrate ended on codes 1 and 1 (0.904 dB), and comparator_resolution read 959.6 uV in the 8 dB search at ss_cold. The comparator's bias was still settling at the first latch after cal_en rose (`doc/failures.md`). It took 180.5 core-minutes and 25.1 minutes of `.ci/run`. Run M, with the bias branch faster, met trim16 at every corner and sample (0.003 to 0.398 dB) and calibration (0.235 dB), but its tails ran at three quarters of their current and comparator_noise read 108.2 uV at ss_hot. The diode was narrowed to 6.3 um for run N, which the README reports.
