@@ -17,15 +17,15 @@ vsup vdd 0 {vdd}
 vdetsup vdd_det 0 {vdd}
 vscale scale 0 dc 2
 
-* Each search is its own transient from the operating point of Wake, and Wake ends at 2 ns.
-* 16 dB search: no RF to 17 ns, the null level to 27 ns, -27 dBm to 45 ns, -26 dBm to 60 ns,
-* then -24 and -21 dBm to 75 and 90 ns, which bracket the search's own Ref level.
-* 8 dB search with range high: no RF to 17 ns, -19 dBm to 32 ns, -18 dBm to 47 ns, then -16 and
-* -13 dBm to 62 and 77 ns.
+* Each search is its own transient from power-down, with the sequence's Wake of four clocks.
+* 16 dB search: no RF to 55 ns, the null level to 65 ns, -27 dBm to 83 ns, -26 dBm to 98 ns,
+* then -24 and -21 dBm to 113 and 128 ns, which bracket the search's own Ref level.
+* 8 dB search with range high: no RF to 55 ns, -19 dBm to 70 ns, -18 dBm to 85 ns, then -16 and
+* -13 dBm to 100 and 115 ns.
 * Levels of 12 ns read exp_16 0.02 low and exp_8 0.10 high at tt, because det still carries a 2.6 ns tail.
 * Edges of 1 ns stand for the attenuator switches settling.
-venv16 envelope16 0 pwl(0 0 17n 0 18n {a43} 27n {a43} 28n {a27} 45n {a27} 46n {a26} 60n {a26} 61n {a24} 75n {a24} 76n {a21})
-venv8 envelope8 0 pwl(0 0 17n 0 18n {a19} 32n {a19} 33n {a18} 47n {a18} 48n {a16} 62n {a16} 63n {a13})
+venv16 envelope16 0 pwl(0 0 55n 0 56n {a43} 65n {a43} 66n {a27} 83n {a27} 84n {a26} 98n {a26} 99n {a24} 113n {a24} 114n {a21})
+venv8 envelope8 0 pwl(0 0 55n 0 56n {a19} 70n {a19} 71n {a18} 85n {a18} 86n {a16} 100n {a16} 101n {a13})
 vsearch8 search8 0 dc 0
 brf emf 0 v = v(scale) * (v(search8) * v(envelope8) + (1 - v(search8)) * v(envelope16)) * sin(2*pi*20e9*time)
 vac emf rf_src dc 0 ac 1
@@ -33,31 +33,31 @@ rsource rf_src rf 50
 rload rf 0 50
 
 * CONTROLS
-* The DC values serve .ac and .noise with the gates held. vwake's DC value is raised before the
-* transients, so that each starts from the operating point of Wake.
-vcal cal_en 0 {vdd}
-vwake wake_short 0 dc 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
-vrange range_drive 0 dc 0
+* The DC values serve .ac and .noise with the gates held. Every transient starts from power-down,
+* as after reset: cal_en, wake, the clamps and, in the 8 dB search, range rise together 0.1 ns in,
+* and Wake lasts four clocks. vcal's DC value is lowered before the transients.
+vcal cal_en 0 dc {vdd} pwl(0 0 0.1n {vdd})
+vwake wake_drive 0 dc 0 pwl(0 0 0.1n {vdd} 40n {vdd} 40.1n 0)
+rwake wake_drive wake 500
+vrange range_level 0 dc 0
+brange range_drive 0 v = v(range_level) * v(cal_en)
 rrange range_drive range 500
 
 * Outside the Wake recovery runs the hold tracks, so the tap carries the hold capacitor through
-* its switch, and the clamps stay on. vsequence switches to Wake and three decisions on the
-* control edges of the logic (Null starts at 40, 160 and 260 ns, the first lasting six clocks).
+* its switch, and the clamps stay on. vsequence switches to three decisions on the control edges
+* of the logic (Null starts at 40, 160 and 260 ns, the first lasting six clocks).
 vsequence sequence 0 dc 0
-vwake_sequence wake_long 0 dc 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
 vhold_sequence hold_sequence 0 pwl(0 0
 + 85n 0 85.1n {vdd} 100n {vdd} 100.1n 0 125n 0 125.1n {vdd} 160n {vdd} 160.1n 0
 + 185n 0 185.1n {vdd} 200n {vdd} 200.1n 0 225n 0 225.1n {vdd} 260n {vdd} 260.1n 0
 + 285n 0 285.1n {vdd} 300n {vdd} 300.1n 0 325n 0 325.1n {vdd} 360n {vdd} 360.1n 0)
-vnulling_sequence nulling_sequence 0 pwl(0 {vdd}
+vnulling_sequence nulling_sequence 0 pwl(0 0 0.1n {vdd}
 + 95n {vdd} 95.1n 0 160n 0 160.1n {vdd} 195n {vdd} 195.1n 0 260n 0 260.1n {vdd} 295n {vdd} 295.1n 0)
 vlatch_sequence latch_sequence 0 pwl(0 0
 + 155n 0 155.1n {vdd} 165n {vdd} 165.1n 0 255n 0 255.1n {vdd} 265n {vdd} 265.1n 0 355n 0 355.1n {vdd} 365n {vdd} 365.1n 0)
-bwake wake_drive 0 v = v(sequence) * v(wake_long) + (1 - v(sequence)) * v(wake_short)
-rwake wake_drive wake 500
 bhold hold_drive 0 v = v(sequence) * v(hold_sequence)
 rhold hold_drive hold 500
-bnulling nulling_drive 0 v = v(sequence) * v(nulling_sequence) + (1 - v(sequence)) * {vdd}
+bnulling nulling_drive 0 v = v(sequence) * v(nulling_sequence) + (1 - v(sequence)) * v(cal_en)
 rnulling nulling_drive nulling 500
 blatch latch_drive 0 v = v(sequence) * v(latch_sequence)
 rlatch latch_drive latch 500
@@ -78,6 +78,8 @@ rbleed4 xdet.gate_b xdet.top 1g
 op
 let vdd_level = v(vdd)
 set vdd_level = "$&vdd_level"
+let gate_held = v(xdet.gate)
+set gate_held16 = "$&gate_held"
 
 * PORT LEVEL
 ac lin 1 20g 20g
@@ -105,7 +107,10 @@ let s_det = q[length(q)-1]
 set s_det_16 = "$&s_det"
 
 * 8 dB search, range high
-alter vrange dc = $vdd_level
+alter vrange dc = 1
+op
+let gate_held = v(xdet.gate_b)
+set gate_held8 = "$&gate_held"
 noise v(xcmp.held,rep) vac dec 30 100k 20g
 setplot noise5
 let q = integ(onoise_spectrum^2 * 2 * (1 - cos(2*pi*frequency*40e-9)))
@@ -129,8 +134,7 @@ alter rbleed1 = 1e15
 alter rbleed2 = 1e15
 alter rbleed3 = 1e15
 alter rbleed4 = 1e15
-alter vwake dc = $vdd_level
-alter vwake_sequence dc = $vdd_level
+alter vcal dc = 0
 option method=trap
 
 * The held gates carry milliamperes of RF displacement current, and at reltol=1e-4 the Newton
@@ -139,16 +143,18 @@ option method=trap
 option reltol=1e-5
 
 * 16 dB search
-save v(det) v(tap) v(rep) i(vdetsup)
+save v(det) v(tap) v(rep) i(vdetsup) v(xdet.gate)
 * A 50 ps output step is one RF period, which keeps the written samples in phase with the ripple.
-tran 50p 90n 0 5p
+tran 50p 128n 0 5p
 let envelope_term = v(rep) - v(det)
-meas tran idle_current avg i(vdetsup) from=14.5n to=17n
-meas tran e_zero16 avg envelope_term from=14.5n to=17n
-meas tran e_27 avg envelope_term from=42.5n to=45n
-meas tran e_26 avg envelope_term from=57.5n to=60n
-meas tran e_24 avg envelope_term from=72.5n to=75n
-meas tran e_21 avg envelope_term from=87.5n to=90n
+meas tran gate_woken16 find v(xdet.gate) at=40n
+set gate_woken16 = "$&gate_woken16"
+meas tran idle_current avg i(vdetsup) from=52.5n to=55n
+meas tran e_zero16 avg envelope_term from=52.5n to=55n
+meas tran e_27 avg envelope_term from=80.5n to=83n
+meas tran e_26 avg envelope_term from=95.5n to=98n
+meas tran e_24 avg envelope_term from=110.5n to=113n
+meas tran e_21 avg envelope_term from=125.5n to=128n
 set e_zero16 = "$&e_zero16"
 set e_27 = "$&e_27"
 set e_26 = "$&e_26"
@@ -159,16 +165,18 @@ linearize v(det) v(tap)
 wrdata settle.txt v(det) v(tap)
 
 * 8 dB search
-alter vrange dc = $vdd_level
+alter vrange dc = 1
 alter vsearch8 dc = 1
-save v(det) v(rep)
-tran 50p 77n 0 10p
+save v(det) v(rep) v(xdet.gate_b)
+tran 50p 115n 0 10p
 let envelope_term = v(rep) - v(det)
-meas tran e_zero8 avg envelope_term from=14.5n to=17n
-meas tran e_19 avg envelope_term from=29.5n to=32n
-meas tran e_18 avg envelope_term from=44.5n to=47n
-meas tran e_16 avg envelope_term from=59.5n to=62n
-meas tran e_13 avg envelope_term from=74.5n to=77n
+meas tran gate_woken8 find v(xdet.gate_b) at=40n
+set gate_woken8 = "$&gate_woken8"
+meas tran e_zero8 avg envelope_term from=52.5n to=55n
+meas tran e_19 avg envelope_term from=67.5n to=70n
+meas tran e_18 avg envelope_term from=82.5n to=85n
+meas tran e_16 avg envelope_term from=97.5n to=100n
+meas tran e_13 avg envelope_term from=112.5n to=115n
 set e_zero8 = "$&e_zero8"
 set e_18 = "$&e_18"
 set e_19 = "$&e_19"
@@ -176,7 +184,7 @@ set e_16 = "$&e_16"
 set e_13 = "$&e_13"
 
 * WAKE RECOVERY
-* Wake and three decisions without RF, 8 dB search first since range is still high. Each
+* Wake and three decisions without RF from power-down, 8 dB search first since range is still high. Each
 * decision is the preamplifier's input (held - det) at the latch less that at the clamps'
 * release, averaged over the nanosecond before each edge.
 alter vsearch8 dc = 0
@@ -219,6 +227,9 @@ let noise_tap16_uv = sqrt($s_tap_16) * 1e6
 let noise_det16_uv = sqrt($s_det_16) * 1e6
 let noise_tap8_uv = sqrt($s_tap_8) * 1e6
 let noise_det8_uv = sqrt($s_det_8) * 1e6
+* Each held gate at the end of Wake from power-down, against the operating point that its bleeder gives
+let wake_bias16_mv = ($gate_woken16 - $gate_held16) * 1e3
+let wake_bias8_mv = ($gate_woken8 - $gate_held8) * 1e3
 echo "envelope_mv = $&envelope_mv"
 echo "exp_16 = $&exp_16"
 echo "exp_8 = $&exp_8"
@@ -235,6 +246,8 @@ echo "decision_noise16_uv = $&decision_noise16_uv"
 echo "decision_noise8_uv = $&decision_noise8_uv"
 echo "first_offset16_uv = $&first_offset16_uv"
 echo "first_offset8_uv = $first_offset8_uv"
+echo "wake_bias16_mv = $&wake_bias16_mv"
+echo "wake_bias8_mv = $&wake_bias8_mv"
 
 * ngspice's CPU figure grows through the whole deck, which has no reset, so it is printed once
 rusage time

@@ -91,7 +91,7 @@ if {![info exists env(SIGNOFF_DIR)]} {
 }
 
 # Null to search level, in seconds from the start of the 16 dB search
-set windows {{27e-9 45e-9}}
+set windows {{65e-9 83e-9}}
 
 # Samples are 50 ps apart, one RF period, and are averaged in blocks of 1 ns to remove the rectified ripple.
 set block 20

@@ -1,9 +1,9 @@
 # Known answers for the detector bench's settling post script on synthetic records.
 
-proc detector_record {dir det_step det_tau tap_step tap_tau {step_time 27e-9}} {
+proc detector_record {dir det_step det_tau tap_step tap_tau {step_time 65e-9}} {
     file mkdir $dir
     set handle [open [file join $dir settle.txt] w]
-    for {set index 0} {$index <= 1140} {incr index} {
+    for {set index 0} {$index <= 1700} {incr index} {
         set time [expr {$index * 50e-12}]
         set det 0.690
         set tap 0.688
@@ -70,7 +70,7 @@ array unset ::env SIGNOFF_DIR
 set short build/tests/detector_short
 detector_record $short -0.025 2e-9 -0.022 3e-9
 set handle [open [file join $short settle.txt] r]
-set rows [lrange [split [read $handle] \n] 0 600]
+set rows [lrange [split [read $handle] \n] 0 1400]
 close $handle
 set handle [open [file join $short settle.txt] w]
 puts $handle [join $rows \n]
