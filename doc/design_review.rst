@@ -267,7 +267,7 @@ review. The rows after finding 24 are our own, found while closing the loop at t
        comparator's input by 600 to 837 uV with range high.
      - serious
      - The switches on gate_b are scaled to that gate's capacitance as M11 is to
-       rgate (M6B and M6BS 0.3 um, M7B 0.15 um, the parking switches 0.15 um).
+       rgate (M7B and the parking switches 0.15 um).
        The supply bench and the comparator bench run both searches.
      - ``supply_dip`` in both searches at every corner, ``comparator_resolution``
        in both searches, ``calibrate``.
@@ -423,3 +423,9 @@ review. The rows after finding 24 are our own, found while closing the loop at t
        loading the port.
      - ``calibration`` and ``calibrate``'s decisions; ``detector`` (envelope and
        law exponent at the 8 dB level).
+   * - Two 0.3 um nMOS Wake switches left gate_b 120 mV short at ss_cold, so
+       the 8 dB search decided blind (0.888 dB).
+     - serious
+     - A pMOS beside each switch, M6B at 0.6 um.
+     - ``calibration_ss_cold``, ``detector`` bench from power-down
+       (``wake_bias8_mv``).

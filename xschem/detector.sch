@@ -354,18 +354,18 @@ C {lab_pin.sym} 620 3410 0 0 {name=l507 lab=mid_b}
 C {lab_pin.sym} 580 3380 0 0 {name=l508 lab=casc_b}
 C {lab_pin.sym} 620 3380 0 0 {name=l509 lab=VSS}
 T {half of M4; 6 um starved mid_b and lost a third of E} 560 3430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 3380 0 0 {name=M6B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3380 0 0 {name=M6B l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 3350 0 0 {name=l510 lab=xb}
 C {lab_pin.sym} 920 3410 0 0 {name=l511 lab=gate_b}
 C {lab_pin.sym} 880 3380 0 0 {name=l512 lab=wake}
 C {lab_pin.sym} 920 3380 0 0 {name=l513 lab=VSS}
-T {diode connection of M3B in Wake, through M6BS; M11's width per pF of rgate, so it injects the same charge per unit of gate} 860 3430 0 0 0.2 0.2 {}
+T {diode connection of M3B in Wake, through M6BS, with M6BP; pulls gate_b back after M6BP's overshoot, and at 0.3 um a 3 mV dip moved the 8 dB search 100 uV at ff_cold} 860 3430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3380 0 0 {name=M7B l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 3350 0 0 {name=l514 lab=gate_b}
 C {lab_pin.sym} 1220 3410 0 0 {name=l515 lab=gate_b}
 C {lab_pin.sym} 1180 3380 0 0 {name=l516 lab=wake_b}
 C {lab_pin.sym} 1220 3380 0 0 {name=l517 lab=VSS}
-T {half-size dummy, the least width; at 2 um it coupled twelve times the replica's share of wake_b, which follows VDD} 1160 3430 0 0 0.2 0.2 {}
+T {dummy at the least width; at 0.3 um it moved the 8 dB search 131 uV for a 3 mV dip at ff_cold, since wake_b follows VDD} 1160 3430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3640 0 0 {name=M8B l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3610 0 0 {name=l518 lab=gate_b}
 C {lab_pin.sym} 20 3670 0 0 {name=l519 lab=VSS}
@@ -430,12 +430,12 @@ C {lab_pin.sym} 20 4190 0 0 {name=l601 lab=xa}
 C {lab_pin.sym} -20 4160 0 0 {name=l602 lab=range_b}
 C {lab_pin.sym} 20 4160 0 0 {name=l603 lab=VSS}
 T {with M6, Wake biases M3 in the 16 dB search only; on the top side, so M6 alone switches the held gate} -40 4210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 4160 0 0 {name=M6BS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4160 0 0 {name=M6BS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 4130 0 0 {name=l604 lab=top}
 C {lab_pin.sym} 320 4190 0 0 {name=l605 lab=xb}
 C {lab_pin.sym} 280 4160 0 0 {name=l606 lab=range}
 C {lab_pin.sym} 320 4160 0 0 {name=l607 lab=VSS}
-T {with M6B, Wake biases M3B in the 8 dB search only; as wide as M6B} 260 4210 0 0 0.2 0.2 {}
+T {with M6B, Wake biases M3B in the 8 dB search only; its gate is still through a search, so its width stays off gate_b} 260 4210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 4160 0 0 {name=M8R l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 4130 0 0 {name=l608 lab=gate}
 C {lab_pin.sym} 620 4190 0 0 {name=l609 lab=VSS}
@@ -452,3 +452,15 @@ C {sg13g2_pr/cap_cmim.sym} 300 4420 0 0 {name=CX model=cap_cmim w=7.4u l=7.4u m=
 C {lab_pin.sym} 300 4390 0 0 {name=l616 lab=gate_b}
 C {lab_pin.sym} 300 4450 0 0 {name=l617 lab=VSS}
 T {82 fF: gate_b grows to about 0.4 pF while CB keeps its swing, so the overlap and every switch share less of it} 260 4470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 4420 0 0 {name=M6BP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 4390 0 0 {name=l618 lab=gate_b}
+C {lab_pin.sym} 620 4450 0 0 {name=l619 lab=xb}
+C {lab_pin.sym} 580 4420 0 0 {name=l620 lab=wake_b}
+C {lab_pin.sym} 620 4420 0 0 {name=l621 lab=VDD}
+T {pMOS half of M6B: an nMOS alone follows top only to VDD less its threshold, under gate_b's 0.52 V at ss_cold, and Wake left M3B off; least width, as its overlap and well see VDD} 560 4470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 4420 0 0 {name=M6BSP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 4390 0 0 {name=l622 lab=top}
+C {lab_pin.sym} 920 4450 0 0 {name=l623 lab=xb}
+C {lab_pin.sym} 880 4420 0 0 {name=l624 lab=range_b}
+C {lab_pin.sym} 920 4420 0 0 {name=l625 lab=VDD}
+T {pMOS half of M6BS, as wide} 860 4470 0 0 0.2 0.2 {}

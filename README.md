@@ -108,7 +108,7 @@ The project needs `signoff`, ngspice 45 with XSPICE and d_cosim, Icarus Verilog 
 
 ## Calibration
 
-The search runs the 8 dB bit first and then the 16 dB bit, 36 clocks each, so a full calibration takes 72 clocks (720 ns at 100 MHz). Each search starts with Wake, which biases the detector's input device for that search: `range` turns on the cascode of M3B in the 8 dB search and of M3 in the 16 dB search, and parks the other device's gate. Both coupling caps hang on RFOUT in every state, so `range` does not move the port. Three decisions follow, MSB first, each of Null (all bits on), Ref (the smaller bits) and Test (the bit under search). In Test, arm a of the Pi under search takes the trial code and arm b one code less, so the search rounds to the nearest code.
+The search runs the 8 dB bit first and then the 16 dB bit, 36 clocks each, so a full calibration takes 72 clocks (720 ns at 100 MHz). Each search starts with Wake, which biases the detector's input device for that search: `range` turns on the cascode of M3B in the 8 dB search and of M3 in the 16 dB search, and parks the other device's gate. Wake ties the gate in use to the top of the shared load, so the device settles as a diode at its own current, and the gate is held from then on. M3B's small gate takes a complementary switch, since an nMOS alone passes top only up to about VDD less its threshold, below M3B's bias of 0.52 V at ss_cold. Both coupling caps hang on RFOUT in every state, so `range` does not move the port. Three decisions follow, MSB first, each of Null (all bits on), Ref (the smaller bits) and Test (the bit under search). In Test, arm a of the Pi under search takes the trial code and arm b one code less, so the search rounds to the nearest code.
 
 | Step | Clocks | att_q | wake | nulling | hold | latch |
 |---|---|---|---|---|---|---|

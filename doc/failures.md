@@ -129,3 +129,14 @@ These came up while the 8 dB search's held gate, the comparator's gain, the cont
 - **The StrongARM's kickback decided inside a dead zone (mismatch samples).** The StrongARM's inputs sat on 40 fF storage caps, less than the input devices' own gate capacitance, so the latch edge kicked the inputs' common mode down by about 0.35 V and their difference by up to 70 mV. In tt sample 3 a -33 mV input at the StrongARM (about -350 uV at the comparator's input) flipped to +36 mV within 0.2 ns and decided 1, and two or three of five mismatch samples disagreed with their own trip points. Crossed neutralising caps of 7 to 12 fF from each input to the other side's drain did not help, since the kick is common mode turned differential by the samples' asymmetry.
 - **Larger storage caps at the StrongARM made the dead zone worse.** With 0.29 pF storage caps and stage 3 at 15 kOhm and 80 uA, so that its pole stayed near 5 ns, the nominal tt run's 8 dB search disagreed with its own trip point, and four of five samples did (comparator bench, tt). The 40 fF caps stay, and comparator_resolution_mismatch stands in `signoff/pending`.
 - **The comparator's bias drifted through the first decisions of every search (cause of the trim16 and calibration failures of run L).** The bias branch ran at about 3 uA into tail gates of about 1.2 pF, so after cal_en rose nbias was still climbing at 170 ns (0.26 V at the first hold opening, 0.34 V at the first latch), vcm from 0.38 to 0.68 V and stage 1's outputs fell by 0.24 V. Through the input device's gate-source capacitance the held tap then fell about 90 uV/ns while held, about 2 mV between the hold's opening at the end of Ref and the latch, so every first decision came out 0 (a single decision of trim16 at tt with its waveforms saved read the same at reltol 2e-3 and 1e-4). The comparator bench never saw it, because it holds cal_en high from the operating point. The bias branch now carries about 13 uA through a diode 4.5 times wider, which keeps the tails' current and charges them within the first Wake. A first pass with the diode six times wider left the tails at three quarters of their current, and comparator_noise rose to 108.2 uV at ss_hot with a gain of 39.
+
+## Wake from power-down
+
+These came up when the full calibration was first run at ss_cold. Scratch decks of detector, divider and comparator, not committed, ran Wake from power-down with an ideal supply and a 50 Ohm tone source. The other figures are from the named benches.
+
+- **The 8 dB search was blind at ss_cold.** calibrate at ss_cold on 30ff351 ended on trim8 code 7 where 3 is nearest and trim16 code 7 where 4 is nearest (0.888 dB), every 8 dB decision reading 1. M3B's gate is biased in Wake through M6BS and M6B, two 0.3 um nMOS in series whose gates sit at 1.08 V. They pass top only up to about VDD less a threshold raised by the body effect, which at ss_cold lies under gate_b's operating point of 0.522 V. After the four-clock Wake gate_b stood at 0.400 V with top at 1.075 V, and after 400 ns at 0.510 V. M3B then carried almost no current and a -17.5 dBm tone moved det by 1.2 mV, against 29 mV at tt (scratch). The same happened at sf and at tt at 1.08 V and -40 C, 70 mV and 18 mV short.
+- **No bench saw it.** The detector and comparator benches started from the operating point of Wake, trim16 never runs the 8 dB search, and calibrate ran at tt only. The detector bench now starts every transient from power-down and prints each held gate against its operating point (wake_bias8_mv read -119.7 mV at ss_cold on b210f6e), and calibration_ss_cold holds the full calibration at ss_cold.
+- **Wider nMOS switches alone were too wide for gate_b.** With M6BS at 4 um, M6B at 0.6, 1, 1.5 and 2 um left gate_b at 0.475, 0.501, 0.518 and 0.523 V after Wake at ss_cold, the last with top still 8 mV apart. A clean settle needed about 3 um on both, ten times the width per pF that gate_b's share of VDD coupling allows with its dummy (scratch).
+- **A pMOS beside each switch settles gate_b, and its overlap and well see VDD.** With 0.3 um pMOS beside 0.3 um nMOS, gate_b ended Wake within 1.2 mV of its operating point at tt, ss_hot, ss_cold, ff_cold and eight crossings (sf, fs, tt and ff at 1.08 V and -40 C, ff and sf at 1.08 V and 85 C, ss at 1.32 V and either end). But a 3 mV dip then moved the 8 dB search by -100.1 uV at ff_cold and -77.5 uV at ss_hot (supply bench on a scratch copy). M6B at 0.6 um gave -32.8, -55.8, -34.7 and -8.7 uV at ff_cold, ss_hot, ss_cold and tt and is kept. A 0.3 um dummy gave -130.6 uV at ff_cold, no dummy +70.0 uV, and M6B at 1 um +52.5 uV. The range pair is 1 um on both sides, since its gates stay still through a search.
+- **Both held gates end Wake a few millivolts above their operating point.** pload_held is still about 7 mV short of its reference when Wake ends at tt, so M5 sources more current and each gate settles on a higher top. The detector bench reads 6.8 and 6.8 mV at tt, 6.4 and 2.7 mV at ss_hot, 3.3 and 3.3 mV at ss_cold and 5.9 and 8.0 mV at ff_cold (gate and gate_b). The state is held and steady after Wake, so it moves E a little and no decision.
+- **The first decision after a Wake from power-down carries the comparator's start-up.** Run from power-down, the detector bench reads the first decision 272 uV off the later two at tt (16 dB search), 280 uV at ss_hot, 83 uV at ss_cold and 131 uV at ff_cold, against 3.6 to 24.1 uV from Wake's operating point and the 41 uV budget. The comparator's vcm and nbias are still settling from cal_en (vcm 25 mV short of its final 0.730 V at the first release at tt, scratch). Not fixed; the budget stands in `signoff/pending`.
