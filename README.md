@@ -27,53 +27,56 @@ The matching inductors L1 to L7 and the port returns Lin and Lout (1.7 nH to VSS
 
 ## Results
 
-All figures come from the schematics (leaf cells netlisted from xschem, estimated wire loads), none from an extracted layout or the model, which do not exist yet. The RF rows hold both Pi trims at code 4, the power-up code. Other codes change the phase error, and the codes that calibration leaves have not been run. Run N is `.ci/run` on a clean clone of commit f706b34 with an empty HOME, on an 8-core machine (AMD EPYC), every bench at every corner and mismatch sample of the configuration. Later commits change comments, documents and `signoff/pending` only. Earlier runs are in `doc/history.md`.
+All figures come from the schematics (leaf cells netlisted from xschem, estimated wire loads), none from an extracted layout or the model, which do not exist yet. The RF rows hold both Pi trims at code 4, the power-up code. Other codes change the phase error, and the codes that calibration leaves have not been run. Run P is `.ci/run` on a clean clone of commit 6e7765a with an empty HOME, on an 8-core machine (AMD EPYC), every bench at every corner and mismatch sample of the configuration. Later commits change documents and `signoff/pending` only. Earlier runs are in `doc/history.md`.
 
-| Row | Limit | Result in run N | Corners |
+| Row | Limit | Result in run P | Corners |
 |---|---|---|---|
 | insertion_loss | at most 12 dB | 6.61 (ff_cold) to 8.46 dB (ss_hot), 7.23 dB at tt | all four |
 | phase_error | at most 5 deg (stretch 3) | 0.87 to 1.53 deg | all four |
 | return_loss_in | at least 10 dB | 17.39 to 19.18 dB | all four |
-| return_loss_out | at least 10 dB | 11.11 (ff_cold) to 13.02 dB | all four |
+| return_loss_out | at least 10 dB | 11.09 (ff_cold) to 13.00 dB | all four |
 | trim_margin | at least 0.15 dB | 0.28 (ss_hot) to 1.22 dB | all four |
-| small_bits (own row) | at most 0.1 dB | 0.030 to 0.074 dB | all four |
+| small_bits (own row) | at most 0.1 dB | 0.030 to 0.075 dB | all four |
 | p1db | at least 5 dBm | 8.93 dBm | tt |
-| detector_envelope | at least 12 mV | 15.09 (ss_hot) to 27.92 mV | all four |
+| detector_envelope | at least 12 mV | 15.30 (ss_hot) to 32.00 mV, 18.54 mV at tt | all four |
 | detector_settling | at most 10 ns | 12 (tt), 14 (ss_hot), 13 (ss_cold), 9 ns (ff_cold), unmet | all four |
-| divider_ratio | 0.889 to 0.893 | 0.89107 to 0.89143 | all four |
-| divider_ratio_mismatch | 0.889 to 0.893 | 0.89059 to 0.89272 | tt, 10 samples |
+| divider_ratio | 0.889 to 0.893 | 0.89097 to 0.89218 | all four |
+| divider_ratio_mismatch | 0.889 to 0.893 | 0.89054 to 0.89157 | tt, 10 samples |
 | comparator_noise | at most 100 uV | 70.9 (ss_cold) to 99.8 uV (ss_hot), 85.2 uV at tt (estimate from .noise and kT/C) | all four |
-| comparator_resolution | at most 410 uV | 97.2 to 371.1 uV, but the 8 dB search at ff_cold disagrees with its trip point, unmet | all four, both searches |
-| comparator_resolution_mismatch | at most 410 uV | 101.4 to 243.2 uV in two samples, 438.4 uV in one, two disagree with their trip point, unmet | tt, 5 samples |
-| supply_dip (own row) | at most 100 uV | worse search 44.1 (tt), 43.4 (ss_hot), 90.2 (ss_cold), 59.5 uV (ff_cold) | all four, both searches |
-| line_kick (own row) | at most 100 uV | 0.6 to 10.4 uV | all four |
-| trim16 | at most 0.5 dB | 0.398 (tt, code 5 where 4 is nearest), 0.048 (ss_hot), 0.054 (ss_cold), 0.023 dB (ff_cold) | all four |
-| trim16_mismatch | at most 0.5 dB | 0.100, 0.321 and 0.040 dB | tt, 3 samples |
+| comparator_resolution | at most 410 uV | 20.4 to 371.1 uV, but the 8 dB search at ff_cold disagrees with its trip point, unmet | all four, both searches |
+| comparator_resolution_mismatch | at most 410 uV | 66.2 to 306.1 uV in three samples, two disagree with their trip point, unmet | tt, 5 samples |
+| supply_dip (own row) | at most 100 uV | worse search 43.8 (tt), 55.8 (ss_hot), 89.9 (ss_cold), 59.0 uV (ff_cold) | all four, both searches |
+| line_kick (own row) | at most 100 uV | 0.6 to 15.0 uV | all four |
+| trim16 | at most 0.5 dB | 0.093 (tt), 0.278 (ss_hot, code 7 where 6 is nearest), 0.054 (ss_cold), 0.023 dB (ff_cold) | all four |
+| trim16_mismatch | at most 0.5 dB | 0.100, 0.003 and 0.040 dB | tt, 3 samples |
 | calibration | at most 0.5 dB | 0.398 dB (trim8 on code 4, the nearest, trim16 on code 5 where 4 is nearest) | tt |
-| calibration_power | at most 1 mW | 0.777 mW | tt |
+| calibration_ss_cold (own row) | at most 0.5 dB | 0.134 dB (trim8 on code 3 and trim16 on code 4, both the nearest) | ss_cold |
+| calibration_power | at most 1 mW | 0.780 mW | tt |
 | model and logic rows | | not built yet | |
 
 The comparator's resolution misses come from the StrongARM's kickback. Its inputs sit on 40 fF storage caps, less than the gate capacitance of its own input devices, and in some corners and samples the latch edge turns a decided input of tens of millivolts around. The rows stand in `signoff/pending` with their attempts.
 
-The benches also print the figures that the plan budgets (run N):
+The benches also print the figures that the plan budgets (run P). The detector bench runs every transient from power-down with the sequence's Wake.
 
-| Budget | Limit | Run N (tt, ss_hot, ss_cold, ff_cold) |
+| Budget | Limit | Run P (tt, ss_hot, ss_cold, ff_cold) |
 |---|---|---|
-| decision noise, 16 dB search | 1.5% of E aim, 2.5% limit | 2.18%, 2.64%, 1.39%, 1.77%, against E at the Ref level of -22.8, -23.8, -23.4 and -22.4 dBm at RFOUT |
-| decision noise, 8 dB search | the same | 1.94%, 2.32%, 1.42%, 1.92% |
-| first decision's offset after Wake | 41 uV | 3.6, -13.0, -24.1, 13.9 uV (16 dB search), 4.4, -12.3, -23.5, 14.6 uV (8 dB search) |
-| preamplifier gain at the largest null input | at least 50 | 100.9, 59.2, 139.3, 165.5, and 71.2 to 104.7 in the samples |
+| decision noise, 16 dB search | 1.5% of E aim, 2.5% limit | 2.20%, 2.64%, 1.35%, 1.77%, against E at the Ref level of -22.8, -23.8, -23.4 and -22.4 dBm at RFOUT |
+| decision noise, 8 dB search | the same | 1.90%, 2.29%, 1.35%, 1.86% |
+| first decision's offset after Wake from power-down | 41 uV | 272.4, 280.4, 83.2, 130.5 uV (16 dB search), 280.7, 286.8, 85.9, 134.3 uV (8 dB search) |
+| preamplifier gain at the largest null input | at least 50 | 100.9, 59.2, 139.3, 165.5, and 75.7 to 101.9 in the samples |
 | storage pole with the clamps on | five time constants in 10 ns | 1.53, 1.42, 1.02, 1.28 ns |
-| law exponent | 0.9 to 1.1 | 0.916, 0.992, 1.008, 0.882 (16 dB level), 0.960, 1.111, 1.063, 0.908 (8 dB level) |
+| law exponent | 0.9 to 1.1 | 0.910, 0.971, 0.878, 0.882 (16 dB level), 0.963, 1.121, 1.012, 0.915 (8 dB level) |
 | held tap's band | under 3.7 ns | 2.28, 3.48, 2.71, 1.54 ns |
-| detector current | under 400 uA | 398, 293, 265, 532 uA |
-| comparator current | under 150 uA | 245.6, 192.6, 185.7, 312.9 uA |
+| detector current | under 400 uA | 401, 300, 270, 534 uA |
+| comparator current | under 150 uA | 245.8, 192.7, 185.9, 313.2 uA |
+
+The first decision after a Wake from power-down carries the comparator's start-up, since its vcm and nbias are still settling from cal_en at the first release. Both held gates end Wake a few millivolts above the operating point that a held Wake gives, because pload_held is still short of its reference: 6.8, 6.4, 3.3 and 5.9 mV for M3's gate and 6.8, 2.7, 3.3 and 8.0 mV for M3B's (`wake_bias16_mv`, `wake_bias8_mv`).
 
 Noise injected at the detector's load nodes in trim16 and calibrate is an estimate from .noise, since devices are silent in a transient.
 
 ## CPU
 
-Run N took 206.7 core-minutes and 29.2 minutes of `.ci/run` on 8 cores (AMD EPYC), while one other ngspice run shared the machine for its first 8 minutes: 89.0 core-minutes for the seven trim16 runs (12.2 to 13.8 minutes each), 25.1 for calibrate, 54.1 for the nine comparator runs (both searches at reltol 1e-4) and 17.1 for the four detector runs. The whole circuit has 189 transistors and 118 rppd, against 218 and 154 in commit 1d2102f. `make slice` on both commits, side by side on this machine, took 36.95 s against 48.14 s for reset and the first 10 ns of Wake, 0.77 of the earlier cost. A trim16 run now covers 380 ns of circuit and calibrate 740 ns, since the first Null of each search is two clocks longer. The slower machine of the earlier runs has not run this circuit.
+Run P took 298.5 core-minutes and 56.2 minutes of `.ci/run` on 8 cores (AMD EPYC), alone on the machine: 125.5 core-minutes for the seven trim16 runs (17.0 to 19.2 minutes each), 58.2 for calibrate (32.4 at tt, 25.8 at ss_cold), 67.0 for the nine comparator runs and 23.6 for the four detector runs, whose transients now include Wake from power-down. signoff started the runs in the order of the rows, and calibration_ss_cold follows the locked rows, so calibrate at ss_cold began 30 minutes into the run and set its end. The machine ran slower than in run N. `make slice` took 56.05 s on commit 30ff351 and 55.24 s on 6e7765a side by side after run P, against 36.95 s for the circuit of run N when it was run, and the comparator bench, unchanged, took 67.0 core-minutes against 54.1. The whole circuit has 191 transistors and 118 rppd, two transistors more than in run N. A trim16 run covers 380 ns of circuit and calibrate 740 ns. The slower machine of the earlier runs has not run this circuit.
 
 ## Commands
 
@@ -123,7 +126,7 @@ The search runs the 8 dB bit first and then the 16 dB bit, 36 clocks each, so a 
 - The hold tracks the Ref level for 25 ns and opens again at the falling edge before Test, at nearly the same voltage, so the pedestal cancels.
 - `latch` rises at the falling edge in the third Test clock, 25 ns into Test, and stays high until the falling edge half a clock into the next step. The StrongARM holds its decision across the rising edge where the logic reads `cmp`.
 
-The first Null of each search lasts two clocks more than the others, because the front end's recovery from Wake otherwise left 108 to 156 uV in the first decision. `range` is high through the 8 dB search. Every control edge comes from a clock edge through flip-flops of `prephase_cal`. If CLK stops within half a clock after BUSY falls, `latch` stays high until the next reset. That case has not been simulated.
+The first Null of each search lasts two clocks more than the others, because the front end's recovery from Wake otherwise left 108 to 156 uV in the first decision. That was read with the comparator already biased. From power-down the first decision also carries the comparator's start-up, 83 to 287 uV over the corners, which stands in `signoff/pending`. `range` is high through the 8 dB search. Every control edge comes from a clock edge through flip-flops of `prephase_cal`. If CLK stops within half a clock after BUSY falls, `latch` stays high until the next reset. That case has not been simulated.
 
 ## Tree
 
