@@ -27,7 +27,7 @@ The matching inductors L1 to L7 and the port returns Lin and Lout (1.7 nH to VSS
 
 ## Results
 
-All figures come from the schematics (leaf cells netlisted from xschem, estimated wire loads), none from an extracted layout or the model, which do not exist yet. The RF rows hold both Pi trims at code 4, the power-up code. Other codes change the phase error, and the codes that calibration leaves have not been run. Run P is `.ci/run` on a clean clone of commit 6e7765a with an empty HOME, on an 8-core machine (AMD EPYC), every bench at every corner and mismatch sample of the configuration. Later commits change documents and `signoff/pending` only. Earlier runs are in `doc/history.md`.
+All figures come from the schematics (leaf cells netlisted from xschem, estimated wire loads), none from an extracted layout or the model, which do not exist yet. The RF rows hold both Pi trims at code 4, the power-up code. Other codes change the phase error, and the codes that calibration leaves have not been run. Run P is `.ci/run` on a clean clone of commit 6e7765a with an empty HOME, on an 8-core machine (AMD EPYC), every bench at every corner and mismatch sample of the configuration. Later commits change documents, comments and `signoff/pending` only. Earlier runs are in `doc/history.md`.
 
 | Row | Limit | Result in run P | Corners |
 |---|---|---|---|
