@@ -138,5 +138,5 @@ These came up when the full calibration was first run at ss_cold. Scratch decks 
 - **No bench saw it.** The detector and comparator benches started from the operating point of Wake, trim16 never runs the 8 dB search, and calibrate ran at tt only. The detector bench now starts every transient from power-down and prints each held gate against its operating point (wake_bias8_mv read -119.7 mV at ss_cold on b210f6e), and calibration_ss_cold holds the full calibration at ss_cold.
 - **Wider nMOS switches alone were too wide for gate_b.** With M6BS at 4 um, M6B at 0.6, 1, 1.5 and 2 um left gate_b at 0.475, 0.501, 0.518 and 0.523 V after Wake at ss_cold, the last with top still 8 mV apart. A clean settle needed about 3 um on both, ten times the width per pF that gate_b's share of VDD coupling allows with its dummy (scratch).
 - **A pMOS beside each switch settles gate_b, and its overlap and well see VDD.** With 0.3 um pMOS beside 0.3 um nMOS, gate_b ended Wake within 1.2 mV of its operating point at tt, ss_hot, ss_cold, ff_cold and eight crossings (sf, fs, tt and ff at 1.08 V and -40 C, ff and sf at 1.08 V and 85 C, ss at 1.32 V and either end). But a 3 mV dip then moved the 8 dB search by -100.1 uV at ff_cold and -77.5 uV at ss_hot (supply bench on a scratch copy). M6B at 0.6 um gave -32.8, -55.8, -34.7 and -8.7 uV at ff_cold, ss_hot, ss_cold and tt and is kept. A 0.3 um dummy gave -130.6 uV at ff_cold, no dummy +70.0 uV, and M6B at 1 um +52.5 uV. The range pair is 1 um on both sides, since its gates stay still through a search.
-- **Both held gates end Wake a few millivolts above their operating point.** pload_held is still about 7 mV short of its reference when Wake ends at tt, so M5 sources more current and each gate settles on a higher top. The detector bench reads 6.8 and 6.8 mV at tt, 6.4 and 2.7 mV at ss_hot, 3.3 and 3.3 mV at ss_cold and 5.9 and 8.0 mV at ff_cold (gate and gate_b). The state is held and steady after Wake, so it moves E a little and no decision.
-- **The first decision after a Wake from power-down carries the comparator's start-up.** Run from power-down, the detector bench reads the first decision 272 uV off the later two at tt (16 dB search), 280 uV at ss_hot, 83 uV at ss_cold and 131 uV at ff_cold, against 3.6 to 24.1 uV from Wake's operating point and the 41 uV budget. The comparator's vcm and nbias are still settling from cal_en (vcm 25 mV short of its final 0.730 V at the first release at tt, scratch). Not fixed; the budget stands in `signoff/pending`.
+- **Both held gates end Wake a few millivolts above their operating point.** pload_held is still about 7 mV short of its reference when Wake ends at tt (scratch), so M5 sources more current and each gate settles on a higher top. In run P the detector bench reads 6.8 and 6.8 mV at tt, 6.4 and 2.7 mV at ss_hot, 3.3 and 3.3 mV at ss_cold and 5.9 and 8.0 mV at ff_cold (gate and gate_b). The state is held and steady after Wake, so it moves E a little and no decision.
+- **The first decision after a Wake from power-down carries the comparator's start-up.** Run from power-down in run P, the detector bench reads the first decision 272 uV off the later two at tt (16 dB search), 280 uV at ss_hot, 83 uV at ss_cold and 131 uV at ff_cold, against 3.6 to 24.1 uV from Wake's operating point in run N and the 41 uV budget. The comparator's vcm and nbias are still settling from cal_en (vcm 25 mV short of its final 0.730 V at the first release at tt, scratch). Not fixed; the budget stands in `signoff/pending`.
